@@ -1,0 +1,78 @@
+# ------------------------------------------------------------------------------
+# netlist.py   schematic of a tile-map cell
+# ------------------------------------------------------------------------------
+
+import os
+from pathlib import Path
+
+from .tiles import DEVICES, TileError
+
+
+def lines(tilemap):
+    yield "* " + "-" * 78
+    yield f"* {tilemap.cell}.spice   written by kahsettle netlist from {tilemap.path.name}"
+    yield "* " + "-" * 78
+    yield ""
+    yield f".subckt {tilemap.cell} {' '.join(tilemap.ports)}"
+    for row, column, unit in sorted(tilemap.units(), key=lambda item: (item[0], item[1])):
+        terminals = DEVICES[unit.device][1]
+        nets = " ".join(unit.nets[terminal] for terminal in terminals)
+        yield f"X{unit.letter}_{row}_{column} {nets} {unit.device} w={unit.w:g} l={unit.l:g}"
+    yield f".ends {tilemap.cell}"
+
+
+def write(tilemap, out_path):
+    out_path = Path(out_path)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    partial = out_path.with_name(f".{out_path.name}.partial")
+    try:
+        partial.write_text("\n".join(lines(tilemap)) + "\n")
+        os.replace(partial, out_path)
+    finally:
+        if partial.exists():
+            partial.unlink()
+
+
+# ==============================================================================
+# Netlist against its map
+# ==============================================================================
+
+def totals(tilemap):
+    result = {}
+    for _, _, unit in tilemap.units():
+        count, width, area = result.get(unit.letter, (0, 0.0, 0.0))
+        result[unit.letter] = (count + 1, width + unit.w, area + unit.w * unit.l)
+    return result
+
+
+def read_totals(path):
+    path = Path(path)
+    if not path.is_file():
+        raise TileError(f"{path}: netlist is missing")
+    result = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.startswith("X"):
+            continue
+        words = line.split()
+        try:
+            letter = words[0][1:].split("_")[0]
+            params = dict(word.split("=", 1) for word in words if "=" in word)
+            w, l = float(params["w"]), float(params["l"])
+        except (IndexError, KeyError, ValueError):
+            raise TileError(f"{path}:{number}: unreadable device line") from None
+        count, width, area = result.get(letter, (0, 0.0, 0.0))
+        result[letter] = (count + 1, width + w, area + w * l)
+    if not result:
+        raise TileError(f"{path}: no device line")
+    return result
+
+
+def check(tilemap, path):
+    expected, found = totals(tilemap), read_totals(path)
+    for letter in sorted(set(expected) | set(found)):
+        want = expected.get(letter, (0, 0.0, 0.0))
+        have = found.get(letter, (0, 0.0, 0.0))
+        if want[0] != have[0] or abs(want[1] - have[1]) > 1e-6 or abs(want[2] - have[2]) > 1e-6:
+            raise TileError(f"{path}: letter {letter} has {have[0]} units of total width "
+                            f"{have[1]:g} um, the map gives {want[0]} of {want[1]:g} um")
+    return found

@@ -1,0 +1,32 @@
+# ------------------------------------------------------------------------------
+# conftest.py   shared paths and fixtures
+# ------------------------------------------------------------------------------
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+MAPS = CASES / "maps"
+SIZING = MAPS / "sizing.toml"
+
+
+@pytest.fixture(scope="session")
+def leaf_dir(tmp_path_factory):
+    """Leaves of the test maps, drawn once by Magic."""
+    if not shutil.which("magic"):
+        pytest.fail("magic is not installed, so no leaf can be drawn")
+    out = tmp_path_factory.mktemp("leaf")
+    result = kahsettle("--sizing", str(SIZING), "leaves", str(MAPS / "small.tiles"),
+                       str(MAPS / "caps4.tiles"), "--out", str(out))
+    assert result.returncode == 0, result.stderr
+    return out
+
+
+def kahsettle(*args):
+    return subprocess.run([sys.executable, "-m", "kahsettle", *args], cwd=ROOT,
+                          capture_output=True, text=True, timeout=300)

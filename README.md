@@ -1,0 +1,63 @@
+# kahsettle
+
+kahsettle sizes, lays out and signs off the first integrator of a wideband
+switched-capacitor delta-sigma modulator on SKY130. The integrator holds a
+fully differential folded-cascode OTA with switched-capacitor common-mode
+feedback, its sampling and integrating capacitors and its switches. The OTA is
+sized from settling theory, each cell is drawn from a tile map, and the block
+is signed off after extraction over corners and mismatch.
+
+## 1 Set-up
+
+Two commands are needed on a fresh machine, run from the repository root.
+
+| Command      | Job |
+|--------------|-----|
+| `make`       | draws every leaf device, layout and netlist from source and runs the sign-off |
+| `make check` | builds, runs the tests (pytest) and then `signoff run signoff/integrator.toml` whole |
+
+The tools below must be on the PATH. CI (`.ci/run`) installs the Python
+packages itself and fails with a clear message when a tool is missing.
+
+| Tool | Use |
+|------|-----|
+| `signoff` | the project's sign-off (DRC, LVS, extraction, specification, faults) |
+| Magic | leaf devices from the kit's device generators |
+| Netgen, KLayout, ngspice | run by `signoff` |
+| Python 3.11 | numpy, scipy, optuna, jinja2, gdstk, klayout, matplotlib, pytest (pyproject.toml) |
+
+The SKY130 kit is read from `$PDK_ROOT/sky130A`. Every named Python package is
+served by the registry, so none was replaced.
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A run that
+ends `SIGNOFF OPEN` has every failure on the pending list, `signoff/pending`,
+which CI prints.
+
+## 2 Data flow
+
+Data flows one way. The sizing in `design/ota.toml` and the tile maps in
+`design/*.tiles` give the units of each cell. `kahsettle leaves` draws each
+distinct unit once in Magic (`magic/leaf.tcl`) into `build/leaf`.
+`kahsettle gds` places and routes the units of one map into
+`build/gds/CELL.gds`, and `kahsettle spice` writes the schematic of the same
+map into `build/spice/CELL.spice`, one device line per unit. A failing step
+keeps the last good output or writes none.
+
+## 3 Cells
+
+The cells drawn so far are listed below. The areas are the figures of the
+sign-off run recorded in docs/budget.md.
+
+| Cell | Contents | Area (um2) |
+|------|----------|------------|
+| `pair` | NMOS input pair, 12 fingers of 2 um by 0.20 um per side, common centroid in two rows with a dummy column at each end, ptap guard ring and an outer ntap ring | 448.8 |
+| `caps` | Cs+, Cs-, CI+ and CI-, four cap_mim_m3_1 units of 7.76 um each (500.6 fF), common centroid inside a ring of dummy units tied to vss | 8590.9 |
+
+## 4 Documents
+
+| Document | Contents |
+|----------|----------|
+| docs/tile-maps.md | tile map format and the routing of each array style |
+| docs/review.md | the findings of the design review and what shows each fix |
+| docs/budget.md | measured run times |
+| doc/design_review.rst | cases of the second plan review, with the simulations that show them |

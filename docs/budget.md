@@ -1,0 +1,23 @@
+# Budget record
+
+## 1 Sign-off run
+
+The stages of one whole sign-off run were timed on 2026-12-21, after
+`make clean`, with `make build` followed by `signoff run
+signoff/integrator.toml` on an 8-core machine of the project's kind. The run
+ended `SIGNOFF OPEN` with the cells `pair` and `caps` and no bench yet. The
+seconds of each stage are given in the table below. The check times are the
+ones `signoff run` printed, and the build and total times were taken with
+`/usr/bin/time`.
+
+| Stage | Wall (s) | Note |
+|-------|----------|------|
+| build | 3.8 | Magic leaves, two layouts and two netlists, 4.7 s of CPU |
+| drc | 9 | KLayout and Magic rules on both cells |
+| lvs | 1 | both cells |
+| pex | 1 | both cells, parasitics "c" |
+| faults | 6 | one entry, ci_unit_dropped_lvs (rebuild and LVS of caps) |
+| whole run | 16.7 | 17.4 s of CPU |
+
+No ngspice run is made yet, so the budget of the benches in the plan is not
+measured. A machine with 2 cores will take longer where the checks overlap.
