@@ -40,9 +40,8 @@ RING_MARGIN    = 0.60
 RING_GAP       = 1.00
 TAP_TILE       = 0.50
 
-# metal 3 keeps 1.34 um from a MIM plate of another net (capm.11)
-
-# track grid of the MIM style (um)
+# Track grid of the MIM style (um). Metal 3 keeps 1.34 um from the plate of
+# another net (capm.11), hence the wide gaps around the units.
 MIM_COLUMN_GAP  = 1.50
 MIM_TRACK_PITCH = 1.00
 MIM_TRACK_WIDTH = 0.60
@@ -247,10 +246,6 @@ class Trunks:
         if missing:
             raise TileError(f"ports without a wire: {', '.join(missing)}")
 
-    @property
-    def left(self):
-        return min(self.x.values()) - TRUNK_WIDTH[self.layer] / 2
-
 
 # ==============================================================================
 # MOS arrays
@@ -264,16 +259,12 @@ def place_mos(tilemap, leaf_dir):
     count = len(tilemap.rows)
 
     # buses of each row
-    gate_nets, channel_nets = [], []
-    for text_row in range(count):
+    gate_nets, channel_nets = {}, {}
+    for text_row, letters in enumerate(tilemap.rows):
         row = count - 1 - text_row
-        units = [tilemap.legend[letter] for letter in tilemap.rows[text_row]]
-        gates = ordered(tilemap, {u.nets["g"] for u in units})
-        channels = ordered(tilemap, {u.nets[t] for u in units if not u.dummy for t in ("s", "d")})
-        gate_nets.append((row, gates))
-        channel_nets.append((row, channels))
-    gate_nets = dict(gate_nets)
-    channel_nets = dict(channel_nets)
+        units = [tilemap.legend[letter] for letter in letters]
+        gate_nets[row] = ordered(tilemap, {u.nets["g"] for u in units})
+        channel_nets[row] = ordered(tilemap, {u.nets[t] for u in units if not u.dummy for t in ("s", "d")})
 
     stripe_low = max(terminals["s"].y0, terminals["d"].y0)
     stripe_high = min(terminals["s"].y1, terminals["d"].y1)
@@ -304,6 +295,13 @@ def place_mos(tilemap, leaf_dir):
         ring_boxes.append((kind, net, ring))
         outer = ring
         margin = RING_GAP
+    # PMOS units share one well that reaches over the ntap ring around them
+    if layer_boxes(leaf.cell, "nwell"):
+        if not ring_boxes or ring_boxes[0][0] != "ntap":
+            raise TileError(f"{tilemap.path}: a PMOS array needs an ntap ring as its first ring")
+        ring = ring_boxes[0][2]
+        drawing.rect("nwell", ring.x0 - 0.25, ring.y0 - 0.25, ring.x1 + 0.25, ring.y1 + 0.25)
+
     trunks = Trunks(drawing, "met3", outer.x0 - 0.6, ordered(tilemap, tilemap.ports + tilemap.nets))
 
     # units, terminals and buses
@@ -331,7 +329,7 @@ def place_mos(tilemap, leaf_dir):
         extend(reach, (unit.nets["g"], bus_y), x + terminals["g"].cx)
 
     # one implant over the array, since unit implants sit closer than nsdm.1 allows
-    for layer in ("nsdm", "psdm", "nwell"):
+    for layer in ("nsdm", "psdm"):
         boxes = layer_boxes(leaf.cell, layer)
         if boxes:
             low_x = min(b.x0 for b in boxes)
@@ -399,11 +397,15 @@ def place_mim(tilemap, leaf_dir):
         tracks[count - 1 - text_row] = [net for net in order if net in used]
     deepest = max(len(nets) for nets in tracks.values())
     track_y = [leaf.bbox.y0 - MIM_FIRST_DROP - MIM_TRACK_PITCH * index for index in range(deepest)]
-
-    low = track_y[-1] - MIM_TRACK_WIDTH / 2
     pitch_x = snap_up(leaf.bbox.x1 - leaf.bbox.x0 + MIM_COLUMN_GAP)
-    pitch_y = snap_up(leaf.bbox.y1 - low + MIM_ROW_GAP)
-    origin_y = -low
+
+    # Each channel is as deep as its own row needs. Rows with equal track
+    # counts keep equal pitch, so the matched rows stay evenly spaced.
+    row_y, top = {}, 0.0
+    for row in range(count):
+        channel = -(track_y[len(tracks[row]) - 1] - MIM_TRACK_WIDTH / 2)
+        row_y[row] = snap_up(top + channel)
+        top = row_y[row] + leaf.bbox.y1 + MIM_ROW_GAP
 
     trunks = Trunks(drawing, "met4", leaf.bbox.x0 - 1.0, order)
     tabs = {"top": (terminals["top"].cx - MIM_TOP_TAB / 2, terminals["top"].cx + MIM_TOP_TAB / 2),
@@ -412,7 +414,7 @@ def place_mim(tilemap, leaf_dir):
     reach = {}
     for row, column, unit in tilemap.units():
         x = column * pitch_x
-        y = row * pitch_y + origin_y
+        y = row_y[row]
         drawing.place(leaf.cell, x, y)
         for terminal in ("top", "bot"):
             net = unit.nets[terminal]

@@ -62,6 +62,24 @@ def test_bus_order_follows_the_map(leaf_dir, tmp_path):
     assert gate_buses(shielded) == ["ga", "vss", "gb"]
 
 
+def test_pmos_array_shares_one_well(leaf_dir, tmp_path):
+    out = tmp_path / "pmos.gds"
+    place.build(read("pmos.tiles"), leaf_dir, out)
+    top = gdstk.read_gds(str(out)).top_level()[0]
+    wells = [p for p in top.polygons if (p.layer, p.datatype) == (64, 20)]
+    assert len(wells) == 1
+    (x0, y0), (x1, y1) = wells[0].bounding_box()
+    corners = [reference.bounding_box() for reference in top.references]
+    assert x0 <= min(c[0][0] for c in corners) + 1e-3 and y0 <= min(c[0][1] for c in corners) + 1e-3
+    assert x1 >= max(c[1][0] for c in corners) - 1e-3 and y1 >= max(c[1][1] for c in corners) - 1e-3
+
+
+def test_pmos_array_needs_ntap_ring(leaf_dir, tmp_path):
+    with pytest.raises(tiles.TileError, match="a PMOS array needs an ntap ring as its first ring"):
+        place.build(read("pmos_ptap.tiles"), leaf_dir, tmp_path / "pmos.gds")
+    assert not (tmp_path / "pmos.gds").exists()
+
+
 def test_finger_too_short_for_its_buses(leaf_dir, tmp_path):
     sizing = tmp_path / "sizing.toml"
     sizing.write_text(SIZING.read_text().replace("w_finger_um = 1.5", "w_finger_um = 1.0"))

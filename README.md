@@ -51,7 +51,7 @@ sign-off run recorded in docs/budget.md.
 | Cell | Contents | Area (um2) |
 |------|----------|------------|
 | `pair` | NMOS input pair, 12 fingers of 2 um by 0.20 um per side, common centroid in two rows with a dummy column at each end, ptap guard ring and an outer ntap ring | 448.8 |
-| `caps` | Cs+, Cs-, CI+ and CI-, four cap_mim_m3_1 units of 7.76 um each (500.6 fF), common centroid inside a ring of dummy units tied to vss | 8590.9 |
+| `caps` | Cs+, Cs-, CI+ and CI-, four cap_mim_m3_1 units of 7.76 um each (500.6 fF), common centroid inside a ring of dummy units tied to vss | 7961.3 |
 
 ## 4 Documents
 
@@ -60,4 +60,5 @@ sign-off run recorded in docs/budget.md.
 | docs/tile-maps.md | tile map format and the routing of each array style |
 | docs/review.md | the findings of the design review and what shows each fix |
 | docs/budget.md | measured run times |
+| docs/benches.md | rules that the testbenches still to be built must keep |
 | doc/design_review.rst | cases of the second plan review, with the simulations that show them |

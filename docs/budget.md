@@ -12,12 +12,14 @@ ones `signoff run` printed, and the build and total times were taken with
 
 | Stage | Wall (s) | Note |
 |-------|----------|------|
-| build | 3.8 | Magic leaves, two layouts and two netlists, 4.7 s of CPU |
-| drc | 9 | KLayout and Magic rules on both cells |
+| build | 2.2 | Magic leaves, two layouts and two netlists, 6.1 s of CPU |
+| drc | 6 | KLayout and Magic rules on both cells |
 | lvs | 1 | both cells |
 | pex | 1 | both cells, parasitics "c" |
-| faults | 6 | one entry, ci_unit_dropped_lvs (rebuild and LVS of caps) |
-| whole run | 16.7 | 17.4 s of CPU |
+| faults | 4 | one entry, ci_unit_dropped_lvs (rebuild and LVS of caps) |
+| whole run | 11.2 | 14.6 s of CPU |
 
-No ngspice run is made yet, so the budget of the benches in the plan is not
-measured. A machine with 2 cores will take longer where the checks overlap.
+No bench exists yet, so the budget of the benches in the plan is not
+measured. The tests of `make check` add one ngspice run with the kit's models
+(test_hand_figures.py, about 7 s). A machine with 2 cores will take longer
+where the checks overlap.

@@ -48,6 +48,8 @@ bottom-plate contact at the right of the plate). Every row has a channel below
 it, where metal-4 tabs drop from the plates to horizontal metal-3 tracks.
 The top-plate tracks lie nearest the units, the dummy net next and the
 bottom-plate tracks farthest, so that no top-plate track runs beside a
-bottom-plate track. Tracks keep 1.5 um from every plate, because metal 3 must
+bottom-plate track. Each channel is as deep as its own row needs, and rows
+with equal track counts keep equal pitch, so the matched rows stay evenly
+spaced. Tracks keep 1.5 um from every plate, because metal 3 must
 stay 1.34 um from the plate of another net (capm.11). Trunks run on metal 4 at
 the left.
