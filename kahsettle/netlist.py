@@ -27,6 +27,7 @@ def write(tilemap, out_path):
     partial = out_path.with_name(f".{out_path.name}.partial")
     try:
         partial.write_text("\n".join(lines(tilemap)) + "\n")
+        check(tilemap, partial)
         os.replace(partial, out_path)
     finally:
         if partial.exists():

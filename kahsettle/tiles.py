@@ -33,10 +33,6 @@ class Unit:
     nets: dict
 
     @property
-    def kind(self):
-        return DEVICES[self.device][0]
-
-    @property
     def dummy(self):
         return len(set(self.nets.values())) == 1
 
@@ -114,6 +110,8 @@ def unit_size(sizing, name, kind, where):
         value = group.get(key)
         if not isinstance(value, (int, float)) or isinstance(value, bool) or not value > 0:
             raise TileError(f"{where}: [{name}] {key} must be a positive number, got {value!r}")
+        if abs(value * 100 - round(value * 100)) > 1e-6:
+            raise TileError(f"{where}: [{name}] {key} = {value} is off the 0.01 um grid of the leaf names")
         values.append(float(value))
     return values
 

@@ -64,6 +64,22 @@ def test_garbled_or_missing_netlist_fails(tmp_path):
         netlist.check(tilemap, out)
 
 
+def test_writer_dropping_a_unit_keeps_output(tmp_path, monkeypatch):
+    tilemap, out = written("small.tiles", tmp_path)
+    before = out.read_text()
+    honest = netlist.lines
+
+    def dropping(tilemap):
+        kept = list(honest(tilemap))
+        return kept[:6] + kept[7:]
+
+    monkeypatch.setattr(netlist, "lines", dropping)
+    with pytest.raises(tiles.TileError, match="has 3 units"):
+        netlist.write(tilemap, out)
+    assert out.read_text() == before
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["small.spice"]
+
+
 def test_failed_write_keeps_output(tmp_path, monkeypatch):
     tilemap, out = written("small.tiles", tmp_path)
     before = out.read_text()

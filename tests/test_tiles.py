@@ -51,6 +51,9 @@ def test_garbled_sizing_fails(tmp_path):
     sizing.write_text("[unit]\nw_finger_um = 0\nl_um = 0.15\n")
     with pytest.raises(tiles.TileError, match="w_finger_um must be a positive number"):
         tiles.read(MAPS / "small.tiles", sizing)
+    sizing.write_text("[unit]\nw_finger_um = 1.505\nl_um = 0.15\n")
+    with pytest.raises(tiles.TileError, match="w_finger_um = 1.505 is off the 0.01 um grid"):
+        tiles.read(MAPS / "small.tiles", sizing)
     sizing.write_text("[unit\n")
     with pytest.raises(tiles.TileError, match="not valid TOML"):
         tiles.read(MAPS / "small.tiles", sizing)
