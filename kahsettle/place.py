@@ -406,6 +406,7 @@ def place_mim(tilemap, leaf_dir):
         channel = -(track_y[len(tracks[row]) - 1] - MIM_TRACK_WIDTH / 2)
         row_y[row] = snap_up(top + channel)
         top = row_y[row] + leaf.bbox.y1 + MIM_ROW_GAP
+    check_placed_centroid(tilemap, pitch_x, row_y)
 
     trunks = Trunks(drawing, "met4", leaf.bbox.x0 - 1.0, order)
     tabs = {"top": (terminals["top"].cx - MIM_TOP_TAB / 2, terminals["top"].cx + MIM_TOP_TAB / 2),
@@ -431,6 +432,28 @@ def place_mim(tilemap, leaf_dir):
         drawing.via3(x, y, width=TRUNK_WIDTH["met4"])
     trunks.draw(tilemap.ports)
     return drawing
+
+
+# The map check counts tiles, so it cannot see channels of unequal depth.
+def check_placed_centroid(tilemap, pitch_x, row_y):
+    sums = {}
+    for row, column, unit in tilemap.units():
+        if not unit.dummy:
+            total = sums.setdefault(unit.letter, [0.0, 0.0, 0])
+            total[0] += column * pitch_x
+            total[1] += row_y[row]
+            total[2] += 1
+    centres = {letter: (x / n, y / n) for letter, (x, y, n) in sums.items()}
+    first = min(centres)
+    moved = []
+    for letter in sorted(centres):
+        dx = centres[letter][0] - centres[first][0]
+        dy = centres[letter][1] - centres[first][1]
+        if abs(dx) > 1e-6 or abs(dy) > 1e-6:
+            moved.append(f"{letter} by ({dx:+.3f}, {dy:+.3f}) um")
+    if moved:
+        raise TileError(f"{tilemap.path}: row spacing moves devices off the centroid of "
+                        f"device {first}: {', '.join(moved)}")
 
 
 def mim_net_order(tilemap):

@@ -22,7 +22,8 @@ def leaf_dir(tmp_path_factory):
         pytest.fail("magic is not installed, so no leaf can be drawn")
     out = tmp_path_factory.mktemp("leaf")
     result = kahsettle("--sizing", str(SIZING), "leaves", str(MAPS / "small.tiles"),
-                       str(MAPS / "caps4.tiles"), str(MAPS / "pmos.tiles"), "--out", str(out))
+                       str(MAPS / "caps4.tiles"), str(MAPS / "pmos.tiles"),
+                       str(MAPS / "uneven_rows.tiles"), "--out", str(out))
     assert result.returncode == 0, result.stderr
     return out
 

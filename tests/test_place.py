@@ -80,6 +80,16 @@ def test_pmos_array_needs_ntap_ring(leaf_dir, tmp_path):
     assert not (tmp_path / "pmos.gds").exists()
 
 
+def test_uneven_channels_move_the_placed_centroid(leaf_dir, tmp_path):
+    tilemap = read("uneven_rows.tiles")
+    assert tiles.check_centroid(tilemap)
+    with pytest.raises(tiles.TileError, match="row spacing moves devices off the centroid of device A: "
+                                              "B by \\(\\+0.000, \\+1.000\\) um, "
+                                              "C by \\(\\+0.000, \\+1.000\\) um"):
+        place.build(tilemap, leaf_dir, tmp_path / "uneven.gds")
+    assert not (tmp_path / "uneven.gds").exists()
+
+
 def test_finger_too_short_for_its_buses(leaf_dir, tmp_path):
     sizing = tmp_path / "sizing.toml"
     sizing.write_text(SIZING.read_text().replace("w_finger_um = 1.5", "w_finger_um = 1.0"))

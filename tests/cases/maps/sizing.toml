@@ -11,3 +11,7 @@ fingers     = 4
 unit_w_um = 4.0
 unit_l_um = 4.0
 units     = 2
+
+[loose]
+unit_w_um = 4.0
+unit_l_um = 4.0

@@ -50,6 +50,8 @@ The top-plate tracks lie nearest the units, the dummy net next and the
 bottom-plate tracks farthest, so that no top-plate track runs beside a
 bottom-plate track. Each channel is as deep as its own row needs, and rows
 with equal track counts keep equal pitch, so the matched rows stay evenly
-spaced. Tracks keep 1.5 um from every plate, because metal 3 must
+spaced. Because the map check counts tiles, the placer checks the centroids
+again on the placed units and refuses a map whose row spacing moves one
+capacitor off the centroid of another. Tracks keep 1.5 um from every plate, because metal 3 must
 stay 1.34 um from the plate of another net (capm.11). Trunks run on metal 4 at
 the left.
