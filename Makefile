@@ -14,9 +14,9 @@ SPICE  = $(CELLS:%=build/spice/%.spice)
 LEAVES = build/leaf/.stamp
 TOOL   = $(wildcard kahsettle/*.py)
 
-.PHONY: all build leaves maps signoff check clean
+.PHONY: all build leaves maps study signoff check clean
 
-all: signoff
+all: study signoff
 
 build: maps $(GDS) $(SPICE)
 
@@ -38,6 +38,15 @@ build/spice/%.spice: design/%.tiles design/ota.toml $(TOOL)
 
 maps:
 	$(KAHSETTLE) check-maps $(MAPS)
+
+# ==============================================================================
+# Settling study
+# ==============================================================================
+
+study: build/settling/gbnorm.csv
+
+build/settling/gbnorm.csv: $(TOOL)
+	$(KAHSETTLE) settling --out build/settling
 
 # ==============================================================================
 # Sign-off and tests

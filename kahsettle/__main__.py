@@ -10,7 +10,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import netlist, place, tiles
+from . import netlist, place, settling, tiles
 
 
 def leaves(args):
@@ -73,6 +73,13 @@ def check(args):
         print(f"{tilemap.cell}: common centroid holds for {', '.join(sorted(tiles.centroids(tilemap)))}")
 
 
+def settling_study(args):
+    rows = settling.study(veff=args.veff, full_scale=args.full_scale)
+    settling.write_study(args.out, rows, args.veff, args.full_scale)
+    print(settling.table(rows, args.veff, args.full_scale))
+    print(f"wrote {Path(args.out) / 'gbnorm.csv'} and {Path(args.out) / 'gbnorm.png'}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kahsettle")
     parser.add_argument("--sizing", default="design/ota.toml")
@@ -100,10 +107,16 @@ def main(argv=None):
     command.add_argument("maps", nargs="+")
     command.set_defaults(run=check)
 
+    command = commands.add_parser("settling", help="required GB_norm against integrator input level")
+    command.add_argument("--out", default="build/settling")
+    command.add_argument("--veff", type=float, default=settling.STUDY_VEFF, help="V")
+    command.add_argument("--full-scale", type=float, default=settling.FULL_SCALE, help="V per side")
+    command.set_defaults(run=settling_study)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except tiles.TileError as error:
+    except (tiles.TileError, settling.SettlingError) as error:
         print(f"kahsettle: {error}", file=sys.stderr)
         return 1
     return 0

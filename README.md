@@ -13,7 +13,7 @@ Two commands are needed on a fresh machine, run from the repository root.
 
 | Command      | Job |
 |--------------|-----|
-| `make`       | draws every leaf device, layout and netlist from source and runs the sign-off |
+| `make`       | draws every leaf device, layout and netlist from source, runs the settling study and the sign-off |
 | `make check` | builds, runs the tests (pytest) and then `signoff run signoff/integrator.toml` whole |
 
 The tools below must be on the PATH. CI (`.ci/run`) installs the Python
@@ -35,10 +35,12 @@ which CI prints.
 
 ## 2 Data flow
 
-Data flows one way. The sizing in `design/ota.toml` and the tile maps in
-`design/*.tiles` give the units of each cell. `kahsettle leaves` draws each
-distinct unit once in Magic (`magic/leaf.tcl`) into `build/leaf`.
-`kahsettle gds` places and routes the units of one map into
+Data flows one way. The settling model in `kahsettle/settling.py` comes first,
+and `kahsettle settling` writes its study of the required GB_norm against the
+integrator input level into `build/settling`. The sizing in `design/ota.toml`
+and the tile maps in `design/*.tiles` give the units of each cell.
+`kahsettle leaves` draws each distinct unit once in Magic (`magic/leaf.tcl`) into
+`build/leaf`. `kahsettle gds` places and routes the units of one map into
 `build/gds/CELL.gds`, and `kahsettle spice` writes the schematic of the same
 map into `build/spice/CELL.spice`, one device line per unit. A failing step
 keeps the last good output or writes none.
@@ -57,6 +59,7 @@ sign-off run recorded in docs/budget.md.
 
 | Document | Contents |
 |----------|----------|
+| docs/settling-study.md | settling model, GB_norm study and its reading for the integrator |
 | docs/tile-maps.md | tile map format and the routing of each array style |
 | docs/review.md | the findings of the design review and what shows each fix |
 | docs/budget.md | measured run times |

@@ -23,3 +23,11 @@ No bench exists yet, so the budget of the benches in the plan is not
 measured. The tests of `make check` add one ngspice run with the kit's models
 (test_hand_figures.py, about 7 s). A machine with 2 cores will take longer
 where the checks overlap.
+
+## 2 Settling study
+
+`kahsettle settling --out build/settling` took 2.4 s of wall time and 3.5 s
+of CPU on 2026-12-21 on the same machine, for 303 solutions of the required
+GB_norm, the CSV and the PNG. It starts no ngspice run. The tests of the
+settling model (tests/test_settling.py) took about 6 s, most of it in the four
+runs of the command that they start.
