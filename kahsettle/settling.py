@@ -268,14 +268,12 @@ def check_monotone(levels, values, label="GB_norm"):
 
 def study(errors=STUDY_ERRORS, veff=STUDY_VEFF, full_scale=FULL_SCALE, levels=STUDY_LEVELS):
     veff, full_scale = positive("Veff", veff), positive("full scale", full_scale)
+    levels = [level("level", relative) for relative in levels]
+    if min(levels) < 0:
+        raise SettlingError(f"level must not be negative, got {min(levels)!r}")
     rows = []
     for error in errors:
-        curve = []
-        for relative in levels:
-            relative = level("level", relative)
-            if relative < 0:
-                raise SettlingError(f"level must not be negative, got {relative!r}")
-            curve.append(required_gb_norm(error, relative * full_scale, veff))
+        curve = [required_gb_norm(error, relative * full_scale, veff) for relative in levels]
         check_monotone(levels, curve, f"GB_norm at {100 * error:g} %")
         rows += [(relative, 100 * error, value) for relative, value in zip(levels, curve)]
     return rows

@@ -88,9 +88,9 @@ about 1 % more bandwidth.
 The ugf row asks for a loop crossover of 100 MHz, GB_norm = 2 at 50 MHz. A
 single-pole loop at that crossover leaves exp(-2 pi) = 0.187 % of a linear
 step after the 10 ns phase (`linear_error(2.0)`). Finite gain adds its own
-static error on top, about 0.21 % at 60 dB and a feedback factor of 0.47, so
-the dynamic and static parts together take most of the 0.5 % of the settle
-row.
+static error on top, 1/(A f) = 0.21 % by hand at 60 dB and a feedback factor
+of 0.47, so the dynamic and static parts together take most of the 0.5 % of
+the settle row.
 
 ## 4 Limits
 
