@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# Makefile   leaves, layouts, netlists, tests and sign-off
+# Makefile   leaves, layouts, netlists, studies, tests and sign-off
 # ------------------------------------------------------------------------------
 
 PYTHON    ?= python3
@@ -40,13 +40,16 @@ maps:
 	$(KAHSETTLE) check-maps $(MAPS)
 
 # ==============================================================================
-# Settling study
+# Settling and modulator studies
 # ==============================================================================
 
-study: build/settling/gbnorm.csv
+study: build/settling/gbnorm.csv build/modulator/summary.txt
 
 build/settling/gbnorm.csv: $(TOOL)
 	$(KAHSETTLE) settling --out build/settling
+
+build/modulator/summary.txt: $(TOOL)
+	$(KAHSETTLE) modulator --out build/modulator
 
 # ==============================================================================
 # Sign-off and tests

@@ -8,9 +8,10 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import time
 from pathlib import Path
 
-from . import netlist, place, settling, tiles
+from . import modulator, netlist, place, settling, tiles
 
 
 def leaves(args):
@@ -80,6 +81,23 @@ def settling_study(args):
     print(f"wrote {Path(args.out) / 'gbnorm.csv'} and {Path(args.out) / 'gbnorm.png'}")
 
 
+def modulator_study(args):
+    start = time.perf_counter()
+    result = modulator.study(samples=args.samples, osr=args.osr, amplitude_dbfs=args.amplitude,
+                             pattern=args.pattern)
+    written = modulator.write_study(args.out, result)
+    print(f"{result['pattern']}, OSR {result['osr']}, {result['samples']} samples, "
+          f"tone at bin {result['bin']}, {result['amplitude_dbfs']:g} dBFS")
+    print()
+    print(modulator.histogram_table(result))
+    print()
+    print(modulator.sweep_table(result))
+    print()
+    print(modulator.summary(result))
+    print(f"ideal run and SNDR took {result['ideal_seconds']:.1f} s, the study {time.perf_counter() - start:.1f} s")
+    print(f"wrote {', '.join(str(path) for path in written)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kahsettle")
     parser.add_argument("--sizing", default="design/ota.toml")
@@ -113,10 +131,18 @@ def main(argv=None):
     command.add_argument("--full-scale", type=float, default=settling.FULL_SCALE, help="V per side")
     command.set_defaults(run=settling_study)
 
+    command = commands.add_parser("modulator", help="behavioural cascade modulator, histograms and SNDR")
+    command.add_argument("--out", default="build/modulator")
+    command.add_argument("--samples", type=int, default=modulator.SAMPLES)
+    command.add_argument("--osr", type=int, default=modulator.OSR)
+    command.add_argument("--amplitude", type=float, default=modulator.AMPLITUDE, help="dBFS")
+    command.add_argument("--pattern", default=modulator.PATTERN)
+    command.set_defaults(run=modulator_study)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (tiles.TileError, settling.SettlingError) as error:
+    except (tiles.TileError, settling.SettlingError, modulator.ModulatorError) as error:
         print(f"kahsettle: {error}", file=sys.stderr)
         return 1
     return 0

@@ -10,6 +10,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy
 from scipy.optimize import brentq
 
 LINEAR = "linear"
@@ -151,21 +152,45 @@ class Integrator:
 # Settling regimes and errors, equations (7) to (13)
 # ==============================================================================
 
+# ------------------------------------------------------------------------------
+# Equations, written once for scalars and arrays alike
+# ------------------------------------------------------------------------------
+
+REGIMES = (LINEAR, PARTIAL, OUT_OF_RANGE)
+
+
+def _regime_code(gb_norm, step, veff):
+    return numpy.where(veff >= 2 * step, 0,
+                       numpy.where(veff > 2 * step / (1 + numpy.pi * gb_norm), 1, 2))
+
+
+def _log_linear(gb_norm):
+    return -numpy.pi * gb_norm
+
+
+def _log_slewing(gb_norm, step, veff):
+    return numpy.log(veff / (2 * step)) - numpy.pi * gb_norm - 1 + 2 * step / veff
+
+
+def _log_full_slewing(gb_norm, step, veff):
+    return numpy.log1p(-numpy.pi * gb_norm * veff / (2 * step))
+
+
+# ------------------------------------------------------------------------------
+# Scalar form
+# ------------------------------------------------------------------------------
+
 # vnorm is the output step Cs/CI vs of the half circuit.
 def regime(gb_norm, vnorm, veff):
     gb_norm, veff = positive("GB_norm", gb_norm), positive("Veff", veff)
     step = abs(level("Vnorm", vnorm))
-    if veff >= 2 * step:
-        return LINEAR
-    if veff > 2 * step / (1 + math.pi * gb_norm):
-        return PARTIAL
-    return OUT_OF_RANGE
+    return REGIMES[int(_regime_code(gb_norm, step, veff))]
 
 
 # The errors are formed as logarithms, so the solver never takes the
 # logarithm of an error that has underflowed to zero.
 def log_linear_error(gb_norm):
-    return -math.pi * positive("GB_norm", gb_norm)
+    return float(_log_linear(positive("GB_norm", gb_norm)))
 
 
 def log_slewing_error(gb_norm, vnorm, veff):
@@ -173,7 +198,7 @@ def log_slewing_error(gb_norm, vnorm, veff):
     step = abs(level("Vnorm", vnorm))
     if step == 0:
         raise SettlingError("Vnorm must not be zero for the partial-slewing error")
-    return math.log(veff / (2 * step)) - math.pi * gb_norm - 1 + 2 * step / veff
+    return float(_log_slewing(gb_norm, step, veff))
 
 
 # Beyond the window of equation (11) the output slews for the whole phase, so
@@ -184,10 +209,9 @@ def log_full_slewing_error(gb_norm, vnorm, veff):
     step = abs(level("Vnorm", vnorm))
     if step == 0:
         raise SettlingError("Vnorm must not be zero for the slewing error")
-    reached = math.pi * gb_norm * veff / (2 * step)
-    if reached >= 1:
+    if math.pi * gb_norm * veff / (2 * step) >= 1:
         raise SettlingError(f"a step of {step:g} V is slewed through within the phase, so full slewing does not apply")
-    return math.log1p(-reached)
+    return float(_log_full_slewing(gb_norm, step, veff))
 
 
 def log_settling_error(gb_norm, vnorm, veff):
@@ -240,6 +264,63 @@ def required_gb_norm(error, vnorm, veff):
         raise SettlingError(f"GB_norm for Vnorm = {vnorm!r} V and error {error!r} did not converge "
                             f"({result.flag})")
     return root
+
+
+# ------------------------------------------------------------------------------
+# Array form
+# ------------------------------------------------------------------------------
+
+def finite_array(name, values, low=None, infinite=False):
+    if values is None:
+        raise SettlingError(f"{name} is missing")
+    array = numpy.asarray(values)
+    if array.dtype.kind not in "iuf":
+        raise SettlingError(f"{name} must be numbers, got {values!r}")
+    values = array.astype(float)
+    bounded = numpy.isfinite(values) | (infinite & (values == numpy.inf))
+    if not numpy.all(bounded):
+        raise SettlingError(f"{name} must be finite numbers")
+    if low is not None and not numpy.all(values > low):
+        raise SettlingError(f"{name} must be greater than {low:g}")
+    return values
+
+
+# One settling error per element, for the batches of the behavioural
+# modulator. A zero step takes the linear error, which it meets at the limit.
+def settling_errors(gb_norm, vnorm, veff):
+    gb_norm = finite_array("GB_norm", gb_norm, low=0)
+    veff = finite_array("Veff", veff, low=0)
+    return step_errors(gb_norm, numpy.abs(finite_array("Vnorm", vnorm)), veff)
+
+
+# The same without the input checks, for a time loop whose GB_norm and Veff
+# were checked once before it; step is |Vnorm|.
+def step_errors(gb_norm, step, veff):
+    code = _regime_code(gb_norm, step, veff)
+    with numpy.errstate(divide="ignore", invalid="ignore"):
+        log_error = numpy.where(code == 0, _log_linear(gb_norm),
+                                numpy.where(code == 1, _log_slewing(gb_norm, step, veff),
+                                            _log_full_slewing(gb_norm, step, veff)))
+    return numpy.exp(log_error)
+
+
+# ==============================================================================
+# Finite DC gain
+# ==============================================================================
+
+# Charge balance at the summing node of a delaying SC integrator whose OTA
+# has DC gain A and feedback factor beta: the output goes to
+# pole * previous + scale * (Cs/CI) * input, where Cs/CI counts every
+# sampling branch. An infinite gain gives the ideal integrator.
+def finite_gain(gain, ratio, feedback):
+    gain = finite_array("DC gain", gain, low=0, infinite=True)
+    ratio = finite_array("Cs/CI", ratio, low=0)
+    feedback = finite_array("feedback factor", feedback, low=0)
+    if not numpy.all(feedback < 1):
+        raise SettlingError("feedback factor must lie between 0 and 1")
+    scale = 1 / (1 + 1 / (gain * feedback))
+    pole = 1 - scale * ratio / gain
+    return pole, scale
 
 
 # ==============================================================================

@@ -13,7 +13,7 @@ Two commands are needed on a fresh machine, run from the repository root.
 
 | Command      | Job |
 |--------------|-----|
-| `make`       | draws every leaf device, layout and netlist from source, runs the settling study and the sign-off |
+| `make`       | draws every leaf device, layout and netlist from source, runs the settling and modulator studies and the sign-off |
 | `make check` | builds, runs the tests (pytest) and then `signoff run signoff/integrator.toml` whole |
 
 The tools below must be on the PATH. CI (`.ci/run`) installs the Python
@@ -37,8 +37,12 @@ which CI prints.
 
 Data flows one way. The settling model in `kahsettle/settling.py` comes first,
 and `kahsettle settling` writes its study of the required GB_norm against the
-integrator input level into `build/settling`. The sizing in `design/ota.toml`
-and the tile maps in `design/*.tiles` give the units of each cell.
+integrator input level into `build/settling`. `kahsettle modulator` runs the
+behavioural 2(4b)-1-1-1(4b) cascade, in which every integrator update passes
+through the settling model, and writes the first-stage input histogram, the
+ideal SNDR and an SNDR sweep against GB_norm into `build/modulator`. The
+sizing in `design/ota.toml` and the tile maps in `design/*.tiles` give the
+units of each cell.
 `kahsettle leaves` draws each distinct unit once in Magic (`magic/leaf.tcl`) into
 `build/leaf`. `kahsettle gds` places and routes the units of one map into
 `build/gds/CELL.gds`, and `kahsettle spice` writes the schematic of the same
@@ -60,6 +64,7 @@ sign-off run recorded in docs/budget.md.
 | Document | Contents |
 |----------|----------|
 | docs/settling-study.md | settling model, GB_norm study and its reading for the integrator |
+| docs/modulator-study.md | behavioural cascade modulator, input levels, SNDR and its sweep against GB_norm |
 | docs/tile-maps.md | tile map format and the routing of each array style |
 | docs/review.md | the findings of the design review and what shows each fix |
 | docs/budget.md | measured run times |

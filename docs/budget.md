@@ -31,3 +31,19 @@ of CPU on 2026-12-21 on the same machine, for 303 solutions of the required
 GB_norm, the CSV and the PNG. It starts no ngspice run. The tests of the
 settling model (tests/test_settling.py) took about 6 s, most of it in the four
 runs of the command that they start.
+
+## 3 Modulator study
+
+`kahsettle modulator --out build/modulator` was timed on 2026-12-21 on the
+same machine with `/usr/bin/time`. The times are given in the table below.
+The budget of the plan is 10 s for the ideal SNDR at 2^16 samples. The
+study starts no ngspice run.
+
+| Part | Wall (s) | Note |
+|------|----------|------|
+| ideal run and SNDR, 65536 samples | 1.6 | printed by the command |
+| whole study | 14.2 | ideal run, conventional stage, one pass of 16 OTA sets, five files; 15.4 s of CPU |
+
+The tests of the modulator (tests/test_modulator.py) took about 24 s, of
+which the two runs of the command that write a study at 4096 samples took
+about 4.5 s each.

@@ -39,6 +39,12 @@ model then gives the part of the step that is not reached,
 window. The paper does not cover that regime, and the classifier names it
 out of range.
 
+The behavioural modulator takes the same equations in array form.
+`settling_errors` gives the error of each element of an array of steps, and
+`finite_gain` gives the pole and the gain of a delaying integrator whose OTA
+has a finite DC gain, from the charge balance at the summing node (see the
+modulator study).
+
 The required GB_norm is found by Brent's method on the logarithm of the
 error, with an upper bracket that is doubled at most 40 times. The errors are
 formed as logarithms, so an error far below the smallest double still
