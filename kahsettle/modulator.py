@@ -73,29 +73,24 @@ class ModulatorError(ValueError):
     pass
 
 
-def real(name, value):
-    if value is None:
-        raise ModulatorError(f"{name} is missing")
-    if isinstance(value, (bool, numpy.bool_)) or not isinstance(value, numbers.Real):
-        raise ModulatorError(f"{name} must be a number, got {value!r}")
-    value = float(value)
-    if math.isnan(value):
-        raise ModulatorError(f"{name} must be a number, got nan")
-    return value
+# The checks of the settling model, raised as errors of the modulator
+def checked(check, name, value, **options):
+    try:
+        return check(name, value, **options)
+    except settling.SettlingError as error:
+        raise ModulatorError(str(error)) from None
 
 
-def numbers_of(name, value):
-    array = numpy.asarray(value) if value is not None else None
-    if array is None or array.dtype.kind not in "iuf":
-        raise ModulatorError(f"{name} must be numbers, got {value!r}")
-    return array.astype(float)
+def level(name, value):
+    return checked(settling.level, name, value)
 
 
 def positive(name, value):
-    value = real(name, value)
-    if not math.isfinite(value) or value <= 0:
-        raise ModulatorError(f"{name} must be a positive finite number, got {value!r}")
-    return value
+    return checked(settling.positive, name, value)
+
+
+def numbers_of(name, value, infinite=False):
+    return checked(settling.finite_array, name, value, infinite=infinite)
 
 
 def whole(name, value, low):
@@ -217,7 +212,7 @@ def check_coefficients(stages, coefficients):
     for index, row in enumerate(coefficients, start=2):
         if len(row) != 3:
             raise ModulatorError(f"stage {index} needs three scaling factors (g1, g2, g3), got {row!r}")
-        g1, g2, g3 = (real(f"g{column}{index}", value) for column, value in zip((1, 2, 3), row))
+        g1, g2, g3 = (level(f"g{column}{index}", value) for column, value in zip((1, 2, 3), row))
         if g1 <= 0 or g3 <= 0 or g2 < 0:
             raise ModulatorError(f"stage {index} needs g1 and g3 above 0 and g2 not below 0, got {row!r}")
         checked.append((g1, g2, g3))
@@ -257,8 +252,8 @@ class Opamp:
     def __post_init__(self):
         values = []
         for name in ("gb_norm", "gain_db", "sr_vus"):
-            value = numpy.atleast_1d(numbers_of(name, getattr(self, name)))
-            if value.ndim != 1 or numpy.isnan(value).any() or (value <= 0).any():
+            value = numpy.atleast_1d(numbers_of(name, getattr(self, name), infinite=True))
+            if value.ndim != 1 or (value <= 0).any():
                 raise ModulatorError(f"{name} must be positive numbers, got {getattr(self, name)!r}")
             values.append(value)
         try:
@@ -276,7 +271,7 @@ class Opamp:
 
     @classmethod
     def from_veff(cls, gb_norm, gain_db, veff=STUDY_VEFF, fs=FS):
-        gb_norm = numpy.atleast_1d(numbers_of("gb_norm", gb_norm))
+        gb_norm = numpy.atleast_1d(numbers_of("gb_norm", gb_norm, infinite=True))
         veff, fs = positive("Veff", veff), positive("fs", fs)
         return cls(gb_norm, gain_db, math.pi * veff * gb_norm * fs / 1e6, fs)
 
@@ -341,8 +336,6 @@ def simulate(loop, signal, opamp=None, full_scale=settling.FULL_SCALE):
     signal = numbers_of("input", signal)
     if signal.ndim != 1 or not len(signal):
         raise ModulatorError("the input must be a sequence of samples")
-    if not numpy.isfinite(signal).all():
-        raise ModulatorError("the input holds a sample that is not a finite number")
     opamp = opamp or Opamp.ideal()
     full_scale = positive("full scale", full_scale)
     batch, count, quantizers = opamp.size, len(loop.integrators), len(loop.bits)
@@ -448,7 +441,7 @@ def sine(samples, amplitude_dbfs=AMPLITUDE, osr=OSR):
     if samples > SAMPLES_MOST:
         raise ModulatorError(f"samples must be at most {SAMPLES_MOST}, got {samples}")
     osr = whole("OSR", osr, 1)
-    amplitude_dbfs = real("amplitude", amplitude_dbfs)
+    amplitude_dbfs = level("amplitude", amplitude_dbfs)
     if amplitude_dbfs > 0:
         raise ModulatorError(f"amplitude must be at most 0 dBFS, got {amplitude_dbfs:g}")
     bin = tone_bin(samples, osr)

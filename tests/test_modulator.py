@@ -336,7 +336,7 @@ def test_unknown_stage_pattern_fails(pattern):
 
 @pytest.mark.parametrize("settings, message", [
     (dict(osr=0), "OSR must be at least 1"),
-    (dict(amplitude_dbfs=float("nan")), "amplitude must be a number"),
+    (dict(amplitude_dbfs=float("nan")), "amplitude must be a finite number"),
     (dict(amplitude_dbfs=None), "amplitude is missing"),
     (dict(amplitude_dbfs=1.0), "at most 0 dBFS"),
     (dict(samples=None), "samples must be a whole number"),
@@ -413,7 +413,7 @@ def test_published_figure_only_for_the_paper_case(tmp_path):
 
 
 @pytest.mark.parametrize("option, value, message", [("--osr", "0", "OSR must be at least 1"),
-                                                    ("--amplitude", "nan", "amplitude must be a number"),
+                                                    ("--amplitude", "nan", "amplitude must be a finite number"),
                                                     ("--pattern", "2-2-2", "only the first stage")])
 def test_command_refuses_garbled_settings(tmp_path, option, value, message):
     result = kahsettle("modulator", "--samples", "4096", "--out", str(tmp_path / "study"), option, value)
