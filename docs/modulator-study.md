@@ -136,8 +136,8 @@ set (55 dB, GB_norm = 2, here at Veff = 200 mV) the loss against the ideal case 
 
 The figures of sections 3 to 5 come from the run below, made by `make study`
 on 2026-12-21. It writes summary.txt, sweep.csv, histogram.png, spectrum.png
-and sweep.png into build/modulator. The seconds are recorded in
-docs/budget.md.
+and sweep.png into build/modulator. The seconds are recorded in the
+Budget record, section 3.
 
     kahsettle modulator --out build/modulator
 
