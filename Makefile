@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# Makefile   leaves, layouts, netlists, studies, tests and sign-off
+# Makefile   cells, tables, studies, model, tests and sign-off
 # ------------------------------------------------------------------------------
 
 PYTHON    ?= python3
@@ -12,11 +12,12 @@ MAPS   = $(CELLS:%=design/%.tiles)
 GDS    = $(CELLS:%=build/gds/%.gds)
 SPICE  = $(CELLS:%=build/spice/%.spice)
 LEAVES = build/leaf/.stamp
+TABLES = build/gmid/.stamp
 TOOL   = $(wildcard kahsettle/*.py)
 
-.PHONY: all build leaves maps study signoff check clean
+.PHONY: all build leaves maps study tables model signoff check clean
 
-all: study signoff
+all: study model signoff
 
 build: maps $(GDS) $(SPICE)
 
@@ -52,13 +53,37 @@ build/modulator/summary.txt: $(TOOL)
 	$(KAHSETTLE) modulator --out build/modulator
 
 # ==============================================================================
+# gm/ID and switch tables
+# ==============================================================================
+
+tables: $(TABLES)
+
+$(TABLES): kahsettle/gmid.py kahsettle/switch_tables.py $(wildcard benches/gmid/*)
+	$(KAHSETTLE) gmid --out build/gmid
+	touch $@
+
+# ==============================================================================
+# OTA model at the table corners
+# ==============================================================================
+
+POINTS = tt_27c:1.8 ss_125c:1.62 ss_m40c:1.62 ff_m40c:1.62 ff_125c:1.62
+
+model: $(TABLES) design/ota.toml $(TOOL)
+	mkdir -p build/ota
+	for point in $(POINTS); do \
+	    corner=$${point%:*}; vdd=$${point#*:}; \
+	    $(KAHSETTLE) ota design/ota.toml --corner $$corner --vdd $$vdd > build/ota/$$corner.txt || exit 1; \
+	    grep -E '^(gain_db|ugf_mhz|settle_pct|swing_vpp|idd_ma) ' build/ota/$$corner.txt | sed "s/^/$$corner  /"; \
+	done
+
+# ==============================================================================
 # Sign-off and tests
 # ==============================================================================
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
 
-check: build
+check: build tables
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run $(CONFIG)
 

@@ -1,0 +1,702 @@
+# ------------------------------------------------------------------------------
+# gmid.py   gm/ID tables of the kit's devices
+# ------------------------------------------------------------------------------
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+import numpy
+from scipy.interpolate import PchipInterpolator
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches" / "gmid"
+KIT = "sky130A"
+PREFIX = "sky130_fd_pr__"
+
+
+class GmidError(ValueError):
+    pass
+
+
+# ==============================================================================
+# Devices, corners and grids
+# ==============================================================================
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    sign: int
+    lengths: tuple
+
+    @property
+    def model(self):
+        return PREFIX + self.name
+
+    @property
+    def polarity(self):
+        return "nmos" if self.sign > 0 else "pmos"
+
+
+# The lengths stop at the shortest bin of each device (the LVT PMOS has no
+# bin below 0.35 um).
+LENGTHS = (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0)
+DEVICES = {device.name: device for device in (
+    Device("nfet_01v8",     1,  LENGTHS),
+    Device("pfet_01v8",     -1, LENGTHS),
+    Device("nfet_01v8_lvt", 1,  LENGTHS),
+    Device("pfet_01v8_lvt", -1, LENGTHS[3:]),
+)}
+
+CORNERS = {
+    "tt_27c":  ("tt", 27.0),
+    "ss_125c": ("ss", 125.0),
+    "ss_m40c": ("ss", -40.0),
+    "ff_m40c": ("ff", -40.0),
+    "ff_125c": ("ff", 125.0),
+}
+
+
+@dataclass(frozen=True)
+class Sweep:
+    start: float
+    stop: float
+    step: float
+
+    @property
+    def values(self):
+        count = int(round((self.stop - self.start) / self.step)) + 1
+        return numpy.round(self.start + self.step * numpy.arange(count), 9)
+
+
+VGS = Sweep(0.0, 1.8, 0.025)
+VDS = Sweep(0.0, 1.8, 0.025)
+VSB = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8)
+
+# Magnitudes of the operating-point vectors, one finger each. capbd and capbs
+# are the junctions of the leaf's diffusion, which cdd leaves out.
+QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "vth", "vdsat", "capbd", "capbs")
+
+# Design table set, one finger width per device
+TABLE_SET = (("nfet_01v8", 2.0), ("pfet_01v8", 2.0))
+
+# Diffusion of a one-finger leaf as Magic extracts it (2 um finger: ad = 0.58 um2)
+DIFFUSION_UM = 0.29
+
+
+def device(name):
+    name = str(name)
+    short = name[len(PREFIX):] if name.startswith(PREFIX) else name
+    if short not in DEVICES:
+        raise GmidError(f"device {name} has no table in kahsettle (devices: {', '.join(DEVICES)})")
+    return DEVICES[short]
+
+
+def corner(name):
+    if name not in CORNERS:
+        raise GmidError(f"corner {name} has no table (corners: {', '.join(CORNERS)})")
+    return CORNERS[name]
+
+
+def width(value):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise GmidError(f"finger width must be a number in um, got {value!r}") from None
+    if not math.isfinite(value) or not 0.42 <= value <= 100:
+        raise GmidError(f"finger width {value!r} um lies outside 0.42 um to 100 um")
+    return round(value, 3)
+
+
+def width_tag(value):
+    return f"{value:.2f}".replace(".", "p")
+
+
+def table_name(device_name, corner_name, w):
+    return f"{device(device_name).name}_{corner_name}_w{width_tag(width(w))}"
+
+
+# ==============================================================================
+# Kit
+# ==============================================================================
+
+def library(kit=KIT):
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise GmidError("PDK_ROOT is not set, so the kit's models cannot be found")
+    path = Path(pdk_root) / kit / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise GmidError(f"kit {kit} is not installed under PDK_ROOT ({pdk_root})")
+    return path
+
+
+def check_model(kit, model):
+    models = library(kit).parent / "continuous" / "models_fet.spice"
+    if not models.is_file() or not re.search(rf"^\.subckt\s+{re.escape(model)}\s", models.read_text(), re.M):
+        raise GmidError(f"kit {kit} has no device {model}")
+
+
+# ==============================================================================
+# ngspice
+# ==============================================================================
+
+def templates():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(BENCHES), undefined=jinja2.StrictUndefined,
+                              keep_trailing_newline=True)
+
+
+def ngspice_version(program="ngspice"):
+    try:
+        result = subprocess.run([program, "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise GmidError(f"{program} is not installed") from None
+    match = re.search(r"ngspice-\S+", result.stdout)
+    if not match:
+        raise GmidError(f"{program} -v printed no version")
+    return match[0]
+
+
+def run_deck(text, run_dir, name, program="ngspice"):
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    deck = run_dir / f"{name}.sp"
+    deck.write_text(text)
+    try:
+        result = subprocess.run([program, "-b", deck.name], cwd=run_dir, capture_output=True, text=True,
+                                stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise GmidError(f"{program} is not installed") from None
+    log = run_dir / f"{name}.log"
+    log.write_text(result.stdout + result.stderr)
+    errors = [line for line in (result.stdout + result.stderr).splitlines()
+              if re.match(r"\s*(error|Error|ERROR)\b", line) or "could not find a valid modelname" in line]
+    if result.returncode or errors:
+        detail = errors[0].strip() if errors else f"exit {result.returncode}"
+        raise GmidError(f"ngspice failed on {deck} ({detail}); see {log}")
+    return log
+
+
+def read_raw(path):
+    path = Path(path)
+    if not path.is_file():
+        raise GmidError(f"ngspice wrote no raw file {path}")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise GmidError(f"{path} is not a binary ngspice raw file")
+    header = data[:marker].decode("ascii", "replace")
+    variables = re.search(r"No\. Variables:\s*(\d+)", header)
+    points = re.search(r"No\. Points:\s*(\d+)", header)
+    flags = re.search(r"Flags:\s*(\S+)", header)
+    if not (variables and points and flags) or flags[1] != "real":
+        raise GmidError(f"{path} has a header kahsettle cannot read")
+    count, length = int(variables[1]), int(points[1])
+    names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+", header.split("\nVariables:", 1)[-1], re.M)
+    if len(names) != count:
+        raise GmidError(f"{path} names {len(names)} of {count} variables")
+    body = numpy.frombuffer(data, dtype="<f8", offset=marker + len("Binary:\n"))
+    if body.size != count * length:
+        raise GmidError(f"{path} holds {body.size} values where {count * length} were expected")
+    body = body.reshape(length, count)
+    # ngspice wraps current and voltage vectors as i(...) and v(...)
+    names = [re.sub(r"^[iv]\((.*)\)$", r"\1", name.lower()) for name in names]
+    return {name: body[:, index] for index, name in enumerate(names)}
+
+
+# ==============================================================================
+# Tables
+# ==============================================================================
+
+def unit_name(l_index, vsb_index):
+    return f"m{l_index}_{vsb_index}"
+
+
+def vector(unit, model, quantity):
+    return f"@m.x{unit}.m{model}[{quantity}]"
+
+
+def device_deck(device_name, corner_name, w, kit=KIT, raw="table.raw"):
+    part = device(device_name)
+    process, temp = corner(corner_name)
+    w = width(w)
+    units = []
+    for l_index, l in enumerate(part.lengths):
+        for vsb_index, vsb in enumerate(VSB):
+            units.append({"name": unit_name(l_index, vsb_index), "l": l, "source": f"{part.sign * vsb:g}"})
+    names = [vector(unit["name"], part.model, quantity) for unit in units for quantity in QUANTITIES]
+    saves = [" ".join(names[index:index + 12]) for index in range(0, len(names), 12)]
+    return templates().get_template("device.sp.j2").render(
+        title=f"gm/ID table {part.name} {corner_name} w={w:g}", library=library(kit), process=process,
+        temp=f"{temp:g}", sign=part.sign, model=part.model, w=f"{w:g}", ad=f"{DIFFUSION_UM * w:.4g}",
+        pd=f"{2 * (w + DIFFUSION_UM):.4g}", units=units, saves=saves, vgs=VGS, vds=VDS, raw=raw)
+
+
+def build(device_name, corner_name, w, out_dir, kit=KIT, run_root=None):
+    part = device(device_name)
+    corner(corner_name)
+    w = width(w)
+    library(kit)
+    check_model(kit, part.model)
+    name = table_name(part.name, corner_name, w)
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    run_dir = Path(run_root or out_dir / "run") / name
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    text = device_deck(part.name, corner_name, w, kit)
+    run_deck(text, run_dir, name)
+    raw = read_raw(run_dir / "table.raw")
+
+    vgs, vds = VGS.values, VDS.values
+    shape = (len(part.lengths), len(VSB), len(vds), len(vgs))
+    arrays = {}
+    for quantity in QUANTITIES:
+        grid = numpy.empty(shape)
+        for l_index in range(len(part.lengths)):
+            for vsb_index in range(len(VSB)):
+                key = vector(unit_name(l_index, vsb_index), part.model, quantity).lower()
+                if key not in raw:
+                    raise GmidError(f"ngspice saved no {key} in {run_dir / 'table.raw'}")
+                values = raw[key]
+                if values.size != len(vgs) * len(vds) or not numpy.all(numpy.isfinite(values)):
+                    raise GmidError(f"{key} in {run_dir / 'table.raw'} is incomplete or not finite")
+                grid[l_index, vsb_index] = numpy.abs(values).reshape(len(vds), len(vgs))
+        arrays[quantity] = grid
+    # One finger carries no current at VGS = 0 and VDS = 0, and the
+    # magnitude keeps every other point positive.
+    metadata = {"device": part.name, "model": part.model, "corner": corner_name, "kit": kit,
+                "temp": f"{corner(corner_name)[1]:g}", "process": corner(corner_name)[0],
+                "w": f"{w:g}", "ngspice": ngspice_version(), "deck": text,
+                "diffusion": f"ad = as = {DIFFUSION_UM} um x w, pd = ps = 2 (w + {DIFFUSION_UM} um)"}
+    path = out_dir / f"{name}.npz"
+    with tempfile.NamedTemporaryFile(dir=out_dir, prefix=".stage-", suffix=".npz", delete=False) as stage:
+        numpy.savez_compressed(stage, l=numpy.array(part.lengths), vsb=numpy.array(VSB), vds=vds, vgs=vgs,
+                               **{quantity: arrays[quantity].astype(numpy.float32) for quantity in QUANTITIES},
+                               **{f"meta_{key}": numpy.array(value) for key, value in metadata.items()})
+    os.chmod(stage.name, 0o644)
+    os.replace(stage.name, path)
+    (run_dir / "table.raw").unlink()
+    return path
+
+
+# ==============================================================================
+# Lookup
+# ==============================================================================
+
+# Currents and conductances span decades, so they are interpolated in
+# logarithm. Each quantity is a monotone cubic (pchip) along VGS and linear
+# along VDS and VSB. Above VDS = 0.1 V that keeps id and gm within 1 % of a
+# direct operating point, and below it the logarithm of a current that
+# vanishes at VDS = 0 costs up to 2.5 %.
+LOGARITHMIC = ("id", "gm", "gds", "gmbs")
+FLOOR = 1e-30
+LENGTH_TOLERANCE = 1e-6
+META = ("device", "model", "corner", "kit", "temp", "process", "w", "ngspice", "deck", "diffusion")
+
+
+def bracket(axis, values):
+    index = numpy.clip(numpy.searchsorted(axis, values, side="right") - 1, 0, axis.size - 2)
+    return index, (values - axis[index]) / (axis[index + 1] - axis[index])
+
+
+class Table:
+    def __init__(self, path, arrays, metadata):
+        self.path = Path(path)
+        self.metadata = metadata
+        self.device = device(metadata["device"])
+        self.corner = metadata["corner"]
+        self.kit = metadata["kit"]
+        self.w = float(metadata["w"])
+        self.l = arrays["l"]
+        self.vsb = arrays["vsb"]
+        self.vds = arrays["vds"]
+        self.vgs = arrays["vgs"]
+        self.arrays = {quantity: arrays[quantity] for quantity in QUANTITIES}
+        self.interpolators = {}
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        if not path.is_file():
+            raise GmidError(f"no table {path}; build it with kahsettle gmid")
+        try:
+            with numpy.load(path, allow_pickle=False) as data:
+                contents = {key: data[key] for key in data.files}
+        except Exception as error:
+            raise GmidError(f"{path} is not a readable table ({type(error).__name__})") from None
+        missing = [key for key in ("l", "vsb", "vds", "vgs", *QUANTITIES, *(f"meta_{key}" for key in META))
+                   if key not in contents]
+        if missing:
+            raise GmidError(f"{path} lacks {', '.join(missing)}")
+        metadata = {key: str(contents[f"meta_{key}"]) for key in META}
+        axes = [contents[key].astype(float) for key in ("l", "vsb", "vds", "vgs")]
+        for name, axis in zip(("l", "vsb", "vds", "vgs"), axes):
+            if axis.ndim != 1 or axis.size < 2 or not numpy.all(numpy.diff(axis) > 0):
+                raise GmidError(f"{path} has a garbled {name} axis")
+        shape = tuple(axis.size for axis in axes)
+        arrays = dict(zip(("l", "vsb", "vds", "vgs"), axes))
+        for quantity in QUANTITIES:
+            values = contents[quantity].astype(float)
+            if values.shape != shape or not numpy.all(numpy.isfinite(values)):
+                raise GmidError(f"{path} has a garbled {quantity} array")
+            arrays[quantity] = values
+        try:
+            float(metadata["w"])
+        except ValueError:
+            raise GmidError(f"{path} has a garbled finger width") from None
+        table = cls(path, arrays, metadata)
+        corner(table.corner)
+        try:
+            library(table.kit)
+        except GmidError as error:
+            raise GmidError(f"{path} was built for kit {table.kit} ({error})") from None
+        return table
+
+    # --------------------------------------------------------------------------
+    # Grid checks
+    # --------------------------------------------------------------------------
+
+    def length_index(self, l):
+        try:
+            l = float(l)
+        except (TypeError, ValueError):
+            raise GmidError(f"L must be a number in um, got {l!r}") from None
+        matches = numpy.flatnonzero(numpy.abs(self.l - l) < LENGTH_TOLERANCE)
+        if not matches.size:
+            lengths = ", ".join(f"{value:g}" for value in self.l)
+            raise GmidError(f"L = {l:g} um is not in {self.path.name} (lengths {lengths} um); "
+                            f"the models are binned, so no length is interpolated")
+        return int(matches[0])
+
+    def inside(self, name, values, axis):
+        values = numpy.asarray(values, dtype=float)
+        if not numpy.all(numpy.isfinite(values)):
+            raise GmidError(f"{name} must be finite")
+        low, high = axis[0], axis[-1]
+        if numpy.any(values < low - 1e-9) or numpy.any(values > high + 1e-9):
+            bad = values[(values < low - 1e-9) | (values > high + 1e-9)].flat[0]
+            sense = ", magnitudes for PMOS" if self.device.sign < 0 else ""
+            raise GmidError(f"{name} = {bad:g} V lies outside the table ({low:g} V to {high:g} V{sense}) "
+                            f"of {self.path.name}")
+        return numpy.clip(values, low, high)
+
+    def coefficients(self, l_index, quantity):
+        key = (l_index, quantity)
+        if key not in self.interpolators:
+            values = self.arrays[quantity][l_index]
+            if quantity in LOGARITHMIC:
+                values = numpy.log(numpy.maximum(values, FLOOR))
+            self.interpolators[key] = PchipInterpolator(self.vgs, values, axis=-1).c
+        return self.interpolators[key]
+
+    def interpolate(self, l_index, quantity, vgs, vds, vsb):
+        poly = self.coefficients(l_index, quantity)
+        gate, _ = bracket(self.vgs, vgs)
+        offset = vgs - self.vgs[gate]
+        drain, drain_weight = bracket(self.vds, vds)
+        bulk, bulk_weight = bracket(self.vsb, vsb)
+        result = 0.0
+        for bulk_step, bulk_share in ((0, 1 - bulk_weight), (1, bulk_weight)):
+            for drain_step, drain_share in ((0, 1 - drain_weight), (1, drain_weight)):
+                cell = poly[:, gate, bulk + bulk_step, drain + drain_step]
+                value = ((cell[0] * offset + cell[1]) * offset + cell[2]) * offset + cell[3]
+                result = result + bulk_share * drain_share * value
+        return result
+
+    # --------------------------------------------------------------------------
+    # Operating point of one finger
+    # --------------------------------------------------------------------------
+
+    def at(self, l, vgs, vds, vsb, quantities=QUANTITIES):
+        """Quantities of one finger in SI units, with magnitudes for PMOS."""
+        l_index = self.length_index(l)
+        vgs = self.inside("VGS", vgs, self.vgs)
+        vds = self.inside("VDS", vds, self.vds)
+        vsb = self.inside("VSB", vsb, self.vsb)
+        vgs, vds, vsb = numpy.broadcast_arrays(vgs, vds, vsb)
+        result = {}
+        for quantity in quantities:
+            if quantity not in QUANTITIES:
+                raise GmidError(f"the table holds no {quantity}")
+            values = self.interpolate(l_index, quantity, vgs.ravel(), vds.ravel(), vsb.ravel())
+            if quantity in LOGARITHMIC:
+                values = numpy.exp(values)
+            result[quantity] = values.reshape(vgs.shape)
+        return result
+
+    # --------------------------------------------------------------------------
+    # gm/ID queries
+    # --------------------------------------------------------------------------
+
+    def sweep(self, l, vds, vsb, step=0.001, quantities=QUANTITIES):
+        """One finger against VGS at a fixed VDS and VSB."""
+        vgs = numpy.arange(self.vgs[0], self.vgs[-1] + step / 2, step)
+        return vgs, self.at(l, vgs, float(vds), float(vsb), quantities)
+
+    def from_gm_id(self, gm_id, l, vds, vsb):
+        """Bias of one finger for a gm/ID, at the highest VGS that gives it."""
+        try:
+            gm_id = float(gm_id)
+        except (TypeError, ValueError):
+            raise GmidError(f"gm/ID must be a number in 1/V, got {gm_id!r}") from None
+        if not math.isfinite(gm_id):
+            raise GmidError("gm/ID must be finite")
+        vgs, point = self.sweep(l, vds, vsb, quantities=("id", "gm"))
+        ratio = point["gm"] / numpy.maximum(point["id"], FLOOR)
+        if not ratio.min() <= gm_id <= ratio.max():
+            raise GmidError(f"gm/ID = {gm_id:g} /V lies outside {ratio.min():.2f} to {ratio.max():.2f} /V "
+                            f"of {self.device.name} at L = {float(l):g} um, VDS = {float(vds):g} V, "
+                            f"VSB = {float(vsb):g} V")
+
+        # The PMOS curve has a hump in moderate inversion, so one gm/ID can
+        # occur at up to three biases. The highest VGS is taken, because it
+        # has the highest fT and the smallest device for the current.
+        last = int(numpy.flatnonzero(ratio >= gm_id)[-1])
+        if last == ratio.size - 1:
+            bias = float(vgs[last])
+        else:
+            high, low = ratio[last], ratio[last + 1]
+            bias = float(vgs[last] + (high - gm_id) / (high - low) * (vgs[last + 1] - vgs[last]))
+        return self.figures(l, bias, vds, vsb)
+
+    def figures(self, l, vgs, vds, vsb):
+        point = {key: float(value) for key, value in self.at(l, vgs, vds, vsb).items()}
+        return {
+            "vgs":        float(vgs),
+            "gm_id":      point["gm"] / point["id"],
+            "id_per_um":  point["id"] / self.w,
+            "gain":       point["gm"] / point["gds"],
+            "ft":         point["gm"] / (2 * math.pi * point["cgg"]),
+            "cgg_per_um": point["cgg"] / self.w,
+            **point,
+        }
+
+
+def load(out_dir, device_name, corner_name, w, kit=None):
+    part = device(device_name)
+    corner(corner_name)
+    w = width(w)
+    table = Table.load(Path(out_dir) / f"{table_name(part.name, corner_name, w)}.npz")
+    found = (table.device.name, table.corner, round(table.w, 3))
+    if found != (part.name, corner_name, w):
+        raise GmidError(f"{table.path} holds {found[0]} at {found[1]}, w = {found[2]:g} um, "
+                        f"not what its name says, so rebuild it")
+    if kit is not None and table.kit != kit:
+        raise GmidError(f"{table.path} was built for kit {table.kit}, not {kit}")
+    return table
+
+
+# ==============================================================================
+# Table set
+# ==============================================================================
+
+def cpu_seconds():
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
+def table_jobs(out_dir, kit=KIT, run_root=None):
+    from kahsettle import switch_tables
+
+    # Every model is looked up first, so a wrong kit or device costs no ngspice start.
+    library(kit)
+    for name, _ in TABLE_SET:
+        check_model(kit, device(name).model)
+    for switch in switch_tables.SWITCHES.values():
+        check_model(kit, switch.model)
+    run_root = Path(run_root or Path(out_dir) / "run")
+
+    jobs = []
+    for name, w in TABLE_SET:
+        for corner_name in CORNERS:
+            jobs.append(lambda name=name, w=w, corner_name=corner_name:
+                        build(name, corner_name, w, out_dir, kit, run_root))
+    for corner_name in CORNERS:
+        jobs.append(lambda corner_name=corner_name: switch_tables.build(corner_name, out_dir, kit, run_root))
+    return jobs
+
+
+def build_set(out_dir, kit=KIT, jobs=None, run_root=None, report=print):
+    workers = len(os.sched_getaffinity(0)) if jobs is None else jobs
+    if not isinstance(workers, int) or workers < 1:
+        raise GmidError(f"--jobs must be a whole number of at least 1, got {workers!r}")
+    tasks = table_jobs(out_dir, kit, run_root)
+    ngspice_version()
+
+    # Device tables are queued ahead of the shorter switch decks.
+    written = []
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        pending = [pool.submit(task) for task in tasks]
+        while pending:
+            done, pending = wait(pending, return_when=FIRST_COMPLETED)
+            for future in done:
+                if future.exception() is not None:
+                    for other in pending:
+                        other.cancel()
+                    raise future.exception()
+                written.append(future.result())
+                report(f"table {future.result()}")
+    return written
+
+
+# ==============================================================================
+# Comparison with a direct operating point
+# ==============================================================================
+
+COMPARED = ("id", "gm", "gds", "cgg")
+
+
+def compare_points(count, seed=1):
+    generator = numpy.random.default_rng(seed)
+    points = []
+    for name, w in TABLE_SET:
+        lengths = device(name).lengths
+        for index in range(count):
+            points.append({"device": name, "w": w, "l": lengths[index % len(lengths)],
+                           "vgs": round(float(generator.uniform(0.3, 1.8)), 4),
+                           "vds": round(float(generator.uniform(0.05, 1.8)), 4),
+                           "vsb": round(float(generator.uniform(0.0, 0.8)), 4)})
+    return points
+
+
+def compare_deck(corner_name, points, kit=KIT, raw="points.raw"):
+    process, temp = corner(corner_name)
+    units = []
+    for index, point in enumerate(points):
+        part = device(point["device"])
+        source = part.sign * point["vsb"]
+        units.append({"name": f"p{index}", "model": part.model, "w": f"{point['w']:g}", "l": f"{point['l']:g}",
+                      "ad": f"{DIFFUSION_UM * point['w']:.4g}", "pd": f"{2 * (point['w'] + DIFFUSION_UM):.4g}",
+                      "source": f"{source:.6g}", "gate": f"{source + part.sign * point['vgs']:.6g}",
+                      "drain": f"{source + part.sign * point['vds']:.6g}"})
+    names = [vector(unit["name"], unit["model"], quantity) for unit in units for quantity in COMPARED]
+    saves = [" ".join(names[index:index + 12]) for index in range(0, len(names), 12)]
+    return templates().get_template("points.sp.j2").render(
+        title=f"gm/ID table points {corner_name}", library=library(kit), process=process, temp=f"{temp:g}",
+        units=units, saves=saves, raw=raw)
+
+
+def compare(tables_dir, corner_name, points, run_dir, kit=KIT):
+    tables = {name: load(tables_dir, name, corner_name, w, kit) for name, w in TABLE_SET}
+    text = compare_deck(corner_name, points, kit)
+    run_deck(text, run_dir, f"points_{corner_name}")
+    raw = read_raw(Path(run_dir) / "points.raw")
+
+    errors = []
+    for index, point in enumerate(points):
+        part = device(point["device"])
+        looked_up = tables[part.name].at(point["l"], point["vgs"], point["vds"], point["vsb"], COMPARED)
+        row = dict(point, corner=corner_name)
+        for quantity in COMPARED:
+            key = vector(f"p{index}", part.model, quantity).lower()
+            if key not in raw:
+                raise GmidError(f"ngspice saved no {key} in {Path(run_dir) / 'points.raw'}")
+            direct = abs(float(raw[key][0]))
+            row[quantity] = float(looked_up[quantity]) / direct - 1 if direct > 0 else math.inf
+        errors.append(row)
+    return errors
+
+
+# ==============================================================================
+# Figures
+# ==============================================================================
+
+PLOT_DEVICES  = ("nfet_01v8", "pfet_01v8")
+PLOT_LENGTHS  = (0.18, 0.5, 1.0)
+PLOT_VDS      = 0.6
+PLOT_VSB      = 0.0
+PLOT_DPI      = 100
+DENSITY_FLOOR = 1e-10
+
+PLOTS = {
+    "density": ("current density ID/W (A/um)", "gm/ID (1/V)"),
+    "ft":      ("gm/ID (1/V)", "fT (GHz)"),
+    "gain":    ("gm/ID (1/V)", "intrinsic gain gm/gds"),
+}
+
+
+def plot_curves(table, l):
+    vgs, point = table.sweep(l, PLOT_VDS, PLOT_VSB, step=0.005, quantities=("id", "gm", "gds", "cgg"))
+    density = point["id"] / table.w
+    keep = density > DENSITY_FLOOR
+    gm_id = (point["gm"] / point["id"])[keep]
+    return {"density": (density[keep], gm_id),
+            "ft":      (gm_id, (point["gm"] / (2 * math.pi * point["cgg"]))[keep] / 1e9),
+            "gain":    (gm_id, (point["gm"] / point["gds"])[keep])}
+
+
+def plot(tables_dir, out_dir, kit=KIT):
+    from matplotlib.figure import Figure
+
+    from kahsettle import switch_tables
+
+    library(kit)
+    widths = dict(TABLE_SET)
+    tables = {(name, corner_name): load(tables_dir, name, corner_name, widths[name], kit)
+              for name in PLOT_DEVICES for corner_name in CORNERS}
+    switches = [switch_tables.SwitchTable.load(Path(tables_dir) / f"switch_{corner_name}.npz")
+                for corner_name in CORNERS]
+    for table in switches:
+        if table.kit != kit:
+            raise GmidError(f"{table.path} was built for kit {table.kit}, not {kit}")
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+
+    written = []
+    for name in PLOT_DEVICES:
+        part = device(name)
+        curves = {(corner_name, l): plot_curves(tables[name, corner_name], l)
+                  for corner_name in CORNERS for l in PLOT_LENGTHS}
+        first = tables[name, next(iter(CORNERS))]
+        drain, bulk = ("VDS", "VSB") if part.sign > 0 else ("VSD", "VBS")
+        for kind, (x_label, y_label) in PLOTS.items():
+            figure = Figure(figsize=(10, 3.5))
+            figure.subplots_adjust(left=0.07, right=0.99, bottom=0.15, top=0.84, wspace=0.06)
+            panels = figure.subplots(1, len(PLOT_LENGTHS), sharey=True)
+            for panel, l in zip(panels, PLOT_LENGTHS):
+                for corner_name in CORNERS:
+                    x, y = curves[corner_name, l][kind]
+                    panel.plot(x, y, label=corner_name, linewidth=1.2)
+                panel.set_title(f"L = {l:g} um, {drain} = {PLOT_VDS:g} V, {bulk} = {PLOT_VSB:g} V",
+                                fontsize="medium")
+                panel.set_xlabel(x_label)
+                panel.grid(True, alpha=0.3)
+                if kind == "density":
+                    panel.set_xscale("log")
+                else:
+                    panel.set_yscale("log")
+            panels[0].set_ylabel(y_label)
+            panels[0].legend(fontsize="small")
+            figure.suptitle(f"{part.model}, one finger of W = {first.w:g} um, "
+                            f"{first.kit}, {first.metadata['ngspice']}")
+            path = out_dir / f"{name}_{kind}.png"
+            figure.savefig(path, format="png", dpi=PLOT_DPI, metadata={"Software": None},
+                           pil_kwargs={"compress_level": 9})
+            written.append(path)
+
+    written.append(switch_tables.plot(switches, out_dir / "switch_resistance.png"))
+    return written
+
+
+# ==============================================================================
+# One point
+# ==============================================================================
+
+def lookup(tables_dir, device_name, corner_name, w, l, vds, vsb, vgs=None, gm_id=None, kit=KIT):
+    part = device(device_name)
+    corner(corner_name)
+    library(kit)
+    check_model(kit, part.model)
+    table = load(tables_dir, part.name, corner_name, w, kit)
+    if (vgs is None) == (gm_id is None):
+        raise GmidError("give exactly one of VGS and gm/ID")
+    if gm_id is None:
+        return table.figures(l, vgs, vds, vsb)
+    return table.from_gm_id(gm_id, l, vds, vsb)

@@ -47,3 +47,54 @@ study starts no ngspice run.
 The tests of the modulator (tests/test_modulator.py) took about 24 s, of
 which the two runs of the command that write a study at 4096 samples took
 about 4.5 s each.
+
+## 4 gm/ID and switch tables
+
+The table build was timed on 2026-12-21 on the same machine with
+`/usr/bin/time`, while other work shared it. Each build wrote the 15 tables
+of the set (10 gm/ID tables and 5 switch tables) in 15 ngspice runs into an
+empty folder. The wall and CPU seconds that the command printed are given in
+the table below. The budget of the plan is 3 min in CI on 2 cores.
+
+| Run | Wall (s) | CPU (s) |
+|-----|----------|---------|
+| `kahsettle gmid --jobs 2` | 72.4 | 144.3 |
+| `taskset -c 0,1 kahsettle gmid`, 2 CPUs and so 2 jobs | 78.3 | 153.5 |
+| `kahsettle gmid`, all 8 CPUs | 25.9 | 155.9 |
+| `make tables` | 25.4 | 150.9 |
+| `kahsettle gmid --device nfet_01v8 --corner tt_27c --w 2`, one table | 10.4 | 10.4 |
+
+One gm/ID table costs about 10 s of CPU, most of it the start of ngspice
+with the kit's models. An earlier `kahsettle gmid --jobs 2` on the same day,
+under a heavier load from other work, took 93.3 s of wall time and 181.6 s of
+CPU, which still leaves half of the budget.
+
+The figures and the comparison were timed in the same way. `kahsettle gmid
+--plot` took 15.0 s of wall time and 16.6 s of CPU for seven PNG files, and
+starts no ngspice run. `kahsettle gmid-compare --points 100` took 10.8 s of
+wall time and 38.8 s of CPU in five ngspice runs, one per corner.
+
+The tests of the tables (`python3 -m pytest -q tests/test_gmid.py`, 54
+tests) took 33.8 s of wall time and 39.1 s of CPU after `make tables`. They
+start one ngspice run, for the direct operating points, and the test of
+`kahsettle gmid --plot` takes about 16 s of that time.
+
+## 5 OTA model and its checks
+
+The model and its checks were timed on 2026-12-21 on the same machine with
+`/usr/bin/time`. The seconds are given in the table below.
+
+| Run | Wall (s) | CPU (s) | Note |
+|-----|----------|---------|------|
+| `kahsettle ota design/ota.toml --corner ss_125c --vdd 1.62` | 1.3 | 1.3 | one corner with the loading of its tables, no ngspice run |
+| `ota.predict` again in the same process | 0.31 | 0.31 | tables kept loaded |
+| `ngspice -b` of the sizing deck at tt 27 C | 8.5 | 8.3 | op, three ac runs and two 12 ns transients |
+| `python3 -m pytest -q tests/test_ota.py` | 48.0 | 51.6 | two sizing decks and about ten model runs |
+| `python3 -m pytest -q tests/test_switch_tables.py` | 14.0 | 15.6 | one switch table and one direct operating point |
+
+Loading a corner's tables and their interpolation coefficients costs about
+1 s, so the model keeps loaded tables while their files are unchanged. The
+sizing search of the next release will call the model at every table corner
+for each of its 400 trials, about 620 s of CPU at 0.31 s a call against a
+budget of 2 min on 2 cores (240 s of CPU), so the model must become about
+three times faster before the search is built.
