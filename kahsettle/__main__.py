@@ -3,15 +3,19 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import math
 import os
 import shutil
 import subprocess
 import sys
 import tempfile
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import modulator, netlist, place, settling, tiles
+import numpy
+
+from . import gmid, modulator, netlist, ota, place, settling, tiles
 
 
 def leaves(args):
@@ -98,6 +102,90 @@ def modulator_study(args):
     print(f"wrote {', '.join(str(path) for path in written)}")
 
 
+def gmid_tables(args):
+    single = (args.device, args.corner, args.w)
+    if args.plot:
+        if any(value is not None for value in single):
+            raise gmid.GmidError("--plot draws the whole set and takes no --device, --corner or --w")
+        for path in gmid.plot(args.tables, args.out or "docs/figures/gmid", args.kit):
+            print(f"figure {path}")
+        return
+
+    out_dir = args.out or "build/gmid"
+    if any(value is not None for value in single) and None in single:
+        raise gmid.GmidError("give --device, --corner and --w together, or none of them for the whole set")
+    wall, cpu = time.perf_counter(), gmid.cpu_seconds()
+    if args.device is None:
+        count = len(gmid.build_set(out_dir, args.kit, args.jobs))
+    else:
+        print(f"table {gmid.build(args.device, args.corner, args.w, out_dir, args.kit)}")
+        count = 1
+    print(f"{count} table{'s' if count > 1 else ''} in {time.perf_counter() - wall:.1f} s wall, "
+          f"{gmid.cpu_seconds() - cpu:.1f} s CPU")
+
+
+def lookup(args):
+    result = gmid.lookup(args.tables, args.device, args.corner, args.w, args.l, args.vds, args.vsb,
+                         vgs=args.vgs, gm_id=args.gm_id, kit=args.kit)
+    rows = [("id_ua", result["id"] * 1e6), ("gm_us", result["gm"] * 1e6), ("gds_us", result["gds"] * 1e6),
+            ("cgg_ff", result["cgg"] * 1e15), ("vth_mv", result["vth"] * 1e3)]
+    if args.gm_id is not None:
+        rows = [("vgs_mv", result["vgs"] * 1e3), *rows,
+                ("id_per_um_ua", result["id_per_um"] * 1e6), ("gain", result["gain"]),
+                ("ft_ghz", result["ft"] / 1e9), ("cgg_per_um_ff", result["cgg_per_um"] * 1e15)]
+    width = max(len(name) for name, _ in rows)
+    for name, value in rows:
+        print(f"{name:<{width}} = {value:.6g}")
+
+
+def gmid_compare(args):
+    if args.points < 1:
+        raise gmid.GmidError(f"--points must be at least 1, got {args.points}")
+    points = gmid.compare_points(args.points, args.seed)
+    corners = args.corners or list(gmid.CORNERS)
+    for name in corners:
+        gmid.corner(name)
+    workers = len(os.sched_getaffinity(0)) if args.jobs is None else args.jobs
+    if workers < 1:
+        raise gmid.GmidError(f"--jobs must be at least 1, got {workers}")
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        rows = [row for part in pool.map(lambda name: gmid.compare(args.tables, name, points,
+                                                                   Path(args.out) / name, args.kit), corners)
+                for row in part]
+
+    # Error in percent, per corner and device, then by drain voltage
+    quantities = gmid.COMPARED
+    groups = [(name, part, lambda row, name=name: row["corner"] == name)
+              for name in corners for part, _ in gmid.TABLE_SET]
+    groups += [(band, part, test) for band, test in (("all", lambda row: True),
+                                                     ("VDS<0.1", lambda row: row["vds"] < 0.1),
+                                                     ("VDS>=0.1", lambda row: row["vds"] >= 0.1))
+               for part, _ in gmid.TABLE_SET]
+    print(f"{'points':<9} {'device':<10} {'count':>5}  " + "  ".join(f"{q + ' max':>8}" for q in quantities)
+          + "  " + "  ".join(f"{q + ' rms':>8}" for q in quantities))
+    for label, part, test in groups:
+        chosen = [row for row in rows if row["device"] == part and test(row)]
+        if not chosen:
+            continue
+        errors = {q: numpy.abs([row[q] for row in chosen]) * 100 for q in quantities}
+        print(f"{label:<9} {part:<10} {len(chosen):>5}  "
+              + "  ".join(f"{errors[q].max():>8.3f}" for q in quantities) + "  "
+              + "  ".join(f"{math.sqrt(numpy.mean(errors[q] ** 2)):>8.3f}" for q in quantities))
+    for quantity in quantities:
+        worst = max(rows, key=lambda row: abs(row[quantity]))
+        print(f"largest {quantity} error {100 * worst[quantity]:+.3f} % at {worst['device']} {worst['corner']} "
+              f"L = {worst['l']:g} um, VGS = {worst['vgs']:g} V, VDS = {worst['vds']:g} V, VSB = {worst['vsb']:g} V")
+
+def ota_figures(args):
+    sizing = ota.read(args.sizing_file)
+    result = ota.predict(sizing, args.corner, args.vdd, args.tables, args.kit)
+    print(f"{args.sizing_file} at {args.corner}, {args.vdd:g} V")
+    print(ota.report(result))
+    outside = ota.unsaturated(result)
+    if outside:
+        print(f"out of saturation at {args.corner}, {args.vdd:g} V: {', '.join(outside)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kahsettle")
     parser.add_argument("--sizing", default="design/ota.toml")
@@ -139,10 +227,54 @@ def main(argv=None):
     command.add_argument("--pattern", default=modulator.PATTERN)
     command.set_defaults(run=modulator_study)
 
+    command = commands.add_parser("gmid", help="gm/ID and switch tables from the kit's models, or their figures")
+    command.add_argument("--device")
+    command.add_argument("--corner")
+    command.add_argument("--w", type=float, help="finger width (um)")
+    command.add_argument("--out", help="build/gmid, or docs/figures/gmid with --plot")
+    command.add_argument("--kit", default=gmid.KIT)
+    command.add_argument("--jobs", type=int, help="parallel ngspice runs (default: CPUs available)")
+    command.add_argument("--plot", action="store_true", help="write the figures from built tables")
+    command.add_argument("--tables", default="build/gmid", help="tables read by --plot")
+    command.set_defaults(run=gmid_tables)
+
+    command = commands.add_parser("lookup", help="one finger from the gm/ID tables")
+    command.add_argument("device")
+    command.add_argument("corner")
+    command.add_argument("--w", type=float, required=True, help="finger width (um)")
+    command.add_argument("--l", type=float, required=True, help="length (um)")
+    bias = command.add_mutually_exclusive_group(required=True)
+    bias.add_argument("--vgs", type=float, help="V, magnitude for PMOS")
+    bias.add_argument("--gm-id", type=float, help="1/V")
+    command.add_argument("--vds", type=float, required=True, help="V, magnitude for PMOS")
+    command.add_argument("--vsb", type=float, required=True, help="V, magnitude for PMOS")
+    command.add_argument("--tables", default="build/gmid")
+    command.add_argument("--kit", default=gmid.KIT)
+    command.set_defaults(run=lookup)
+
+    command = commands.add_parser("gmid-compare", help="gm/ID tables against direct ngspice operating points")
+    command.add_argument("--tables", default="build/gmid")
+    command.add_argument("--points", type=int, default=100, help="per device and corner")
+    command.add_argument("--seed", type=int, default=1)
+    command.add_argument("--corner", dest="corners", action="append")
+    command.add_argument("--jobs", type=int)
+    command.add_argument("--out", default="build/gmid/compare")
+    command.add_argument("--kit", default=gmid.KIT)
+    command.set_defaults(run=gmid_compare)
+
+    command = commands.add_parser("ota", help="OTA figures of a sizing at one corner, from the tables")
+    command.add_argument("sizing_file", metavar="SIZING")
+    command.add_argument("--corner", required=True, choices=sorted(gmid.CORNERS))
+    command.add_argument("--vdd", type=float, required=True, help="V")
+    command.add_argument("--tables", default="build/gmid")
+    command.add_argument("--kit", default=gmid.KIT)
+    command.set_defaults(run=ota_figures)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (tiles.TileError, settling.SettlingError, modulator.ModulatorError) as error:
+    except (tiles.TileError, settling.SettlingError, modulator.ModulatorError, gmid.GmidError,
+            ota.OtaError) as error:
         print(f"kahsettle: {error}", file=sys.stderr)
         return 1
     return 0

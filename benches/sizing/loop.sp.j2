@@ -1,0 +1,157 @@
+{{ title }}
+* ------------------------------------------------------------------------------
+* loop.sp.j2   hand-sized OTA in the integrator, p2 held
+* ------------------------------------------------------------------------------
+
+.lib "{{ library }}" {{ process }}
+.temp {{ temp }}
+.option gmin=1e-15 interp
+
+* ==============================================================================
+* Supply, reference and levels
+* ==============================================================================
+vdd    vdd   0  {{ vdd }}
+iref   vdd   ibias  {{ iref }}
+vcmi   vcmi  0  {{ vcmi }}
+vcm    vcm   0  {{ vcm }}
+vdacp  dacp  vcm  dc 0 pulse(0 {{ step_half }} 1n 10p 10p 1 2)
+vdacn  dacn  vcm  dc 0 pulse(0 {{ -step_half }} 1n 10p 10p 1 2)
+
+* ==============================================================================
+* Bias network
+* ==============================================================================
+{% for line in bias -%}
+{{ line }}
+{% endfor %}
+* ==============================================================================
+* OTA core
+* ==============================================================================
+{% for line in core -%}
+{{ line }}
+{% endfor %}
+* ==============================================================================
+* Switches in p2: S2 and S4 on, S1 and S3 off
+* ==============================================================================
+{% for line in switches -%}
+{{ line }}
+{% endfor %}
+* ==============================================================================
+* Integrator capacitors and load
+* ==============================================================================
+csp   topp  botp  {{ cs }}
+csn   topn  botn  {{ cs }}
+cip   sump  outp  {{ ci }}
+cin   sumn  outn  {{ ci }}
+clp   outp  0     {{ cl }}
+cln   outn  0     {{ cl }}
+ccp   outp  cmc   {{ cc }}
+ccn   outn  cmc   {{ cc }}
+
+* The sink gates (cmg) join the sensing node (cmc) through rsense. The last
+* run opens rsense and drives the gates through ccmac, so the common-mode loop
+* is broken at the gates and read at cmc.
+rsense  cmg     cmc     1m
+vcmac   cmdrive 0       dc 0 ac 0
+ccmac   cmdrive cmg     1e-18
+
+* ==============================================================================
+* DC servos, open above 1 Hz
+* ==============================================================================
+* The differential servo sets Vod to zero whatever the offset, and the CM
+* servo holds the output common mode at vcm through cmc.
+esp   servop  vcmi  outp  outn  5e3
+esn   servon  vcmi  outn  outp  5e3
+lsp   servop  sump  1e12
+lsn   servon  sumn  1e12
+bcm   servoc  0     v = {{ cmc_start }} + 200 * ((v(outp) + v(outn)) / 2 - v(vcm))
+lcm   servoc  cmg   1e12
+
+* ==============================================================================
+* Current injection
+* ==============================================================================
+iinjsp  0  sump  dc 0 ac 1
+iinjsn  0  sumn  dc 0 ac -1
+iinjop  0  outp  dc 0 ac 0
+iinjon  0  outn  dc 0 ac 0
+
+.control
+set num_threads=1
+op
+let vod_op_mv = 1e3 * abs(v(outp) - v(outn))
+let idd_ma = -1e3 * i(vdd)
+let vocm_op = (v(outp) + v(outn)) / 2
+let cgg_sink = @m.xm9p.msky130_fd_pr__{{ sink_model }}[cgg]
+set oprun = $curplot
+print vod_op_mv idd_ma vocm_op v(tail) v(fp) v(lowp) v(cmc) v(sump)
+
+ac dec 100 1 10g
+let z11 = v(sump) - v(sumn)
+let z21 = v(outp) - v(outn)
+set sumrun = $curplot
+alter iinjsp acmag = 0
+alter iinjsn acmag = 0
+alter iinjop acmag = 1
+alter iinjon acmag = -1
+ac dec 100 1 10g
+let z12 = v(sump) - v(sumn)
+let z22 = v(outp) - v(outn)
+let z11 = {$sumrun}.z11
+let z21 = {$sumrun}.z21
+
+let det = z11 * z22 - z12 * z21
+let y11 = z22 / det
+let y12 = -z12 / det
+let y21 = -z21 / det
+let y22 = z11 / det
+let loop = -y12 * (y21 - y12) / (y11 * y22 - y12 * y12)
+let loop_mag = mag(loop)
+let loop_phase = 180 + 180 / pi * cph(loop)
+let gain_mag = mag(z21 / z11)
+let product = mag((z21 / z11) * (z12 / z22))
+meas ac gain_low find gain_mag at=10
+meas ac ugf when loop_mag=1 fall=1
+meas ac pm find loop_phase at=ugf
+meas ac ugf_product when product=1 fall=1
+let gain_db = 20 * log10(gain_low)
+let ugf_mhz = ugf / 1e6
+let pm_deg = pm
+let ugf_product_mhz = ugf_product / 1e6
+print gain_db ugf_mhz pm_deg ugf_product_mhz
+
+* Closed-loop time constant of a small DAC step. The servo inductors and the
+* switches at zero VDS disturb the first time steps, so the response is the
+* difference of a run with the step and one without.
+tran 2p 12n
+let vod_step = v(outp) - v(outn)
+set steprun = $curplot
+alter @vdacp[pulse] = [ 0 0 1n 10p 10p 1 2 ]
+alter @vdacn[pulse] = [ 0 0 1n 10p 10p 1 2 ]
+tran 2p 12n
+let response = {$steprun}.vod_step - (v(outp) - v(outn))
+let disturbance_mv = 1e3 * vecmax(abs(v(outp) - v(outn)))
+meas tran change find response at=12n
+let level_one = change * (1 - exp(-1))
+let level_three = change * (1 - exp(-3))
+meas tran t_one when response=level_one cross=1
+meas tran t_three when response=level_three cross=1
+let tau_ns = 1e9 * (t_three - t_one) / 2
+let change_mv = 1e3 * change
+print tau_ns change_mv disturbance_mv
+
+* Common-mode loop at 100 kHz, broken at the sink gates. cmc carries only the
+* two Cc, so the sink gate capacitance is put back as the divider of the loop.
+alter iinjop acmag = 0
+alter iinjon acmag = 0
+alter vcmac acmag = 1
+alter rsense = 1e15
+alter ccmac = 1
+ac lin 1 100k 100k
+let cgg_sinks = 2 * {$oprun}.cgg_sink
+let cm_return = v(cmc) / v(cmg)
+let cm_loop = -cm_return * 2 * {{ cc }} / (2 * {{ cc }} + cgg_sinks)
+let cm_loop_db = 20 * log10(mag(cm_loop))
+print cm_loop_db
+quit
+.endc
+
+.end

@@ -1,0 +1,906 @@
+# ------------------------------------------------------------------------------
+# ota.py   folded-cascode OTA model in the integrator
+# ------------------------------------------------------------------------------
+
+import math
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import jinja2
+import numpy
+
+from . import gmid, settling, switch_tables
+
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+
+
+class OtaError(ValueError):
+    pass
+
+
+# ==============================================================================
+# Configuration
+# ==============================================================================
+
+# A device counts as saturated while VDS exceeds its VDSAT by this much.
+SATURATION_MARGIN = 0.05
+
+# Swing rule: incremental gain within 6 dB of its value at zero output
+SWING_DROP = 0.5
+SWING_STEP = 0.004
+
+# Thermal noise factor of every channel, the usual short-channel estimate
+GAMMA = 1.0
+NOISE_BAND = (1e3, 3.125e6)
+
+CM_FREQUENCY = 1e5
+FREQUENCIES = numpy.logspace(3, 10.5, 751)
+GAIN_FREQUENCY = 10.0
+
+# Switch levels in the held integration phase, and the DAC range
+DAC_SWING = 0.25
+SUPPLIES = (1.62, 1.8)
+
+BISECTIONS = 48
+GATE_STEP = 0.002
+
+# Output-branch groups are per side, tail groups are shared by both sides
+GROUPS = ("pair", "tail", "tail_cascode", "psource", "pcascode", "ncascode", "sink")
+BIAS_GROUPS = ("reference", "pbias_sink", "pbias", "pcbias_sink", "pcbias", "ncbias_source", "ncbias",
+               "tcbias_source", "tcbias")
+DEVICE_KEYS = ("device", "w_finger_um", "l_um", "fingers")
+
+
+# ==============================================================================
+# Sizing
+# ==============================================================================
+
+@dataclass(frozen=True)
+class Group:
+    name: str
+    device: str
+    w: float
+    l: float
+    fingers: int
+
+    @property
+    def polarity(self):
+        return gmid.device(self.device).sign
+
+
+@dataclass(frozen=True)
+class Sizing:
+    groups: dict
+    bias: dict
+    vcm: float
+    vcmi: float
+    iref: float
+    cs: float
+    ci: float
+    cl: float
+    fs: float
+    vstep: float
+    cc: float
+    cr: float
+    replica_fingers: int
+    switches: dict
+    boost: float
+    source: dict = field(default_factory=dict)
+
+
+def positive(name, value, integer=False):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise OtaError(f"{name} must be a number, got {value!r}")
+    if integer and not isinstance(value, int):
+        raise OtaError(f"{name} must be a whole number, got {value!r}")
+    if not math.isfinite(value) or value <= 0:
+        raise OtaError(f"{name} must be positive, got {value!r}")
+    return value
+
+
+def section(data, name, path):
+    if name not in data or not isinstance(data[name], dict):
+        raise OtaError(f"{path} has no [{name}] table")
+    return data[name]
+
+
+def read_group(name, table, path):
+    missing = [key for key in DEVICE_KEYS if key not in table]
+    if missing:
+        raise OtaError(f"{path}: group {name} lacks {', '.join(missing)}")
+    try:
+        part = gmid.device(table["device"])
+    except gmid.GmidError as error:
+        raise OtaError(f"{path}: group {name}: {error}") from None
+    return Group(name, part.name, positive(f"{name}.w_finger_um", table["w_finger_um"]),
+                 positive(f"{name}.l_um", table["l_um"]),
+                 positive(f"{name}.fingers", table["fingers"], integer=True))
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise OtaError(f"no sizing {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise OtaError(f"{path} is not valid TOML ({error})") from None
+    bias = section(data, "bias", path)
+    conditions = section(data, "conditions", path)
+    cmfb = section(data, "cmfb", path)
+    switches = section(data, "switches", path)
+
+    groups = {name: read_group(name, section(data, name, path), path) for name in GROUPS}
+    bias_groups = {name: read_group(name, section(bias, name, path), path) for name in BIAS_GROUPS}
+    for name in ("pair", "tail", "tail_cascode", "ncascode", "sink"):
+        if groups[name].polarity < 0:
+            raise OtaError(f"{path}: group {name} must be an NMOS device")
+    for name in ("psource", "pcascode"):
+        if groups[name].polarity > 0:
+            raise OtaError(f"{path}: group {name} must be a PMOS device")
+    for name in ("reference", "pbias_sink", "pcbias_sink", "ncbias", "tcbias"):
+        if bias_groups[name].polarity < 0:
+            raise OtaError(f"{path}: bias group {name} must be an NMOS device")
+    for name in ("pbias", "pcbias", "ncbias_source", "tcbias_source"):
+        if bias_groups[name].polarity > 0:
+            raise OtaError(f"{path}: bias group {name} must be a PMOS device")
+
+    def value(table, key, label):
+        if key not in table:
+            raise OtaError(f"{path} lacks {label}")
+        return positive(label, table[key])
+
+    switch_fingers = {}
+    for name in ("s1", "s2", "s3", "s4"):
+        entry = section(switches, name, path)
+        switch_fingers[name] = positive(f"switches.{name}.fingers", entry.get("fingers"), integer=True)
+    boost = value(switches, "boost", "switches.boost")
+    if not 0.85 <= boost <= 1.0:
+        raise OtaError(f"{path}: switches.boost {boost} lies outside 0.85 to 1.0 of VDD")
+
+    return Sizing(
+        groups=groups, bias=bias_groups,
+        vcm=value(conditions, "vcm_v", "conditions.vcm_v"),
+        vcmi=value(conditions, "vcmi_v", "conditions.vcmi_v"),
+        iref=value(conditions, "iref_ua", "conditions.iref_ua") * 1e-6,
+        cs=value(conditions, "cs_pf", "conditions.cs_pf") * 1e-12,
+        ci=value(conditions, "ci_pf", "conditions.ci_pf") * 1e-12,
+        cl=value(conditions, "cl_pf", "conditions.cl_pf") * 1e-12,
+        fs=value(conditions, "fs_mhz", "conditions.fs_mhz") * 1e6,
+        vstep=value(conditions, "vstep_v", "conditions.vstep_v"),
+        cc=value(cmfb, "cc_ff", "cmfb.cc_ff") * 1e-15,
+        cr=value(cmfb, "cr_ff", "cmfb.cr_ff") * 1e-15,
+        replica_fingers=positive("cmfb.replica_fingers", cmfb.get("replica_fingers"), integer=True),
+        switches=switch_fingers, boost=boost, source=data.get("source", {}))
+
+
+# ==============================================================================
+# Tables of one corner
+# ==============================================================================
+
+# Loaded tables, kept while their files are unchanged, because loading and the
+# pchip coefficients cost more than a whole prediction.
+LOADED = {}
+
+
+def cached(path, loader):
+    path = Path(path)
+    try:
+        stamp = path.stat()
+    except FileNotFoundError:
+        return loader()
+    key = (str(path.resolve()), stamp.st_mtime_ns, stamp.st_size)
+    if key not in LOADED:
+        LOADED[key] = loader()
+    return LOADED[key]
+
+
+class Corner:
+    def __init__(self, name, vdd, tables_dir, sizing, kit=gmid.KIT):
+        gmid.corner(name)
+        if not any(abs(vdd - supply) < 1e-3 for supply in SUPPLIES):
+            raise OtaError(f"VDD = {vdd!r} V is not a table supply ({', '.join(map(str, SUPPLIES))} V)")
+        self.name = name
+        self.vdd = float(vdd)
+        self.temp = gmid.CORNERS[name][1]
+        self.tables = {}
+        for group in (*sizing.groups.values(), *sizing.bias.values()):
+            key = (group.device, group.w)
+            if key not in self.tables:
+                path = Path(tables_dir) / f"{gmid.table_name(group.device, name, group.w)}.npz"
+                self.tables[key] = cached(path, lambda: gmid.load(tables_dir, group.device, name, group.w))
+        path = Path(tables_dir) / f"switch_{name}.npz"
+        self.switches = cached(path, lambda: switch_tables.SwitchTable.load(path))
+        for table in (*self.tables.values(), self.switches):
+            if table.kit != kit:
+                raise OtaError(f"{table.path} was built for kit {table.kit}, not {kit}")
+
+    def table(self, group):
+        return self.tables[(group.device, group.w)]
+
+
+# ==============================================================================
+# Device operating points
+# ==============================================================================
+
+@dataclass
+class Point:
+    group: Group
+    vgs: float
+    vds: float
+    vsb: float
+    values: dict
+
+    def __getitem__(self, quantity):
+        return self.values[quantity] * self.group.fingers
+
+    @property
+    def headroom(self):
+        return self.vds - self.values["vdsat"]
+
+    @property
+    def saturated(self):
+        return self.headroom >= SATURATION_MARGIN
+
+
+def operating_point(corner, group, vgs, vds, vsb):
+    table = corner.table(group)
+    values = table.at(group.l, clip(vgs, table.vgs), clip(vds, table.vds), clip(vsb, table.vsb))
+    return Point(group, float(vgs), float(vds), float(vsb), {key: float(value) for key, value in values.items()})
+
+
+def clip(value, axis):
+    return numpy.clip(value, axis[0], axis[-1])
+
+
+def current(corner, group, vgs, vds, vsb):
+    table = corner.table(group)
+    values = table.at(group.l, clip(vgs, table.vgs), clip(vds, table.vds), clip(vsb, table.vsb), ("id",))
+    return values["id"] * group.fingers
+
+
+def gate_voltage(corner, group, total, vds, vsb, diode=False):
+    """VGS that carries a group current, at a given VDS or as a diode."""
+    table = corner.table(group)
+    vgs = numpy.arange(table.vgs[0], table.vgs[-1] + GATE_STEP / 2, GATE_STEP)
+    flow = current(corner, group, vgs, vgs if diode else vds, vsb)
+    if not flow[-1] > total:
+        raise OtaError(f"group {group.name} cannot carry {total * 1e6:.1f} uA at {corner.name} "
+                       f"within VGS = {table.vgs[-1]:g} V")
+    # The current rises with VGS, so its logarithm is interpolated along the
+    # sweep and then once more across a 0.2 mV step around the estimate.
+    flow = numpy.maximum.accumulate(numpy.maximum(flow, gmid.FLOOR))
+    estimate = float(numpy.interp(math.log(total), numpy.log(flow), vgs))
+    near = numpy.clip(estimate + numpy.array([-1e-4, 1e-4]), table.vgs[0], table.vgs[-1])
+    local = numpy.log(numpy.maximum(current(corner, group, near, near if diode else vds, vsb), gmid.FLOOR))
+    if not local[1] > local[0]:
+        return estimate
+    return float(near[0] + (math.log(total) - local[0]) * (near[1] - near[0]) / (local[1] - local[0]))
+
+
+# ==============================================================================
+# DC solution
+# ==============================================================================
+
+@dataclass
+class Bias:
+    vbn: float
+    vbp: float
+    vbpc: float
+    vbnc: float
+    vbnct: float
+    currents: dict
+
+
+def solve_bias(corner, sizing):
+    groups, vdd = sizing.bias, corner.vdd
+    vbn = float(gate_voltage(corner, groups["reference"], sizing.iref, None, 0.0, diode=True))
+
+    def pdiode(sink, diode):
+        vsg = 0.9
+        for _ in range(6):
+            total = float(current(corner, groups[sink], vbn, vdd - vsg, 0.0))
+            vsg = float(gate_voltage(corner, groups[diode], total, None, 0.0, diode=True))
+        return vsg, total
+
+    def ndiode(source, diode, vbp):
+        vgs = 0.8
+        for _ in range(6):
+            total = float(current(corner, groups[source], vdd - vbp, vdd - vgs, 0.0))
+            vgs = float(gate_voltage(corner, groups[diode], total, None, 0.0, diode=True))
+        return vgs, total
+
+    vsg_p, i_p = pdiode("pbias_sink", "pbias")
+    vbp = vdd - vsg_p
+    vsg_pc, i_pc = pdiode("pcbias_sink", "pcbias")
+    vgs_nc, i_nc = ndiode("ncbias_source", "ncbias", vbp)
+    vgs_tc, i_tc = ndiode("tcbias_source", "tcbias", vbp)
+    return Bias(vbn, vbp, vdd - vsg_pc, vgs_nc, vgs_tc,
+                {"reference": sizing.iref, "pbias": i_p, "pcbias": i_pc, "ncbias": i_nc, "tcbias": i_tc})
+
+
+@dataclass
+class Solution:
+    bias: Bias
+    cmc: float
+    tail_current: float
+    source_current: float
+    branch_current: float
+    nodes: dict
+    points: dict
+
+
+def solve(corner, sizing, bias):
+    """Operating point with zero differential output and the output CM at vcm."""
+    groups, vdd, vcm, vcmi = sizing.groups, corner.vdd, sizing.vcm, sizing.vcmi
+    fold, tail, middle = vdd - 0.3, vcmi - 0.8, 0.2
+    for _ in range(8):
+        tail_current = float(current(corner, groups["tail"], bias.vbn, middle, 0.0))
+        source_current = float(current(corner, groups["psource"], vdd - bias.vbp, vdd - fold, 0.0))
+        branch = source_current - tail_current / 2
+        if branch <= 0:
+            raise OtaError(f"the folding branch carries no current at {corner.name}: the sources give "
+                           f"{source_current * 1e6:.1f} uA against half the tail, {tail_current * 5e5:.1f} uA")
+        vsg_cascode = float(gate_voltage(corner, groups["pcascode"], branch, fold - vcm, vdd - fold))
+        fold = min(bias.vbpc + vsg_cascode, vdd)
+        vgs_pair = float(gate_voltage(corner, groups["pair"], tail_current / 2, fold - tail, tail))
+        tail = vcmi - vgs_pair
+        vgs_tail_cascode = float(gate_voltage(corner, groups["tail_cascode"], tail_current, tail - middle, middle))
+        middle = max(bias.vbnct - vgs_tail_cascode, 0.0)
+    tail_current = float(current(corner, groups["tail"], bias.vbn, middle, 0.0))
+    source_current = float(current(corner, groups["psource"], vdd - bias.vbp, vdd - fold, 0.0))
+    branch = source_current - tail_current / 2
+    low = 0.2
+    for _ in range(6):
+        vgs_cascode = float(gate_voltage(corner, groups["ncascode"], branch, vcm - low, low))
+        low = max(bias.vbnc - vgs_cascode, 0.0)
+    cmc = float(gate_voltage(corner, groups["sink"], branch, low, 0.0))
+
+    nodes = {"fold": fold, "tail": tail, "middle": middle, "low": low}
+    points = {
+        "pair":         operating_point(corner, groups["pair"], vcmi - tail, fold - tail, tail),
+        "tail":         operating_point(corner, groups["tail"], bias.vbn, middle, 0.0),
+        "tail_cascode": operating_point(corner, groups["tail_cascode"], bias.vbnct - middle, tail - middle, middle),
+        "psource":      operating_point(corner, groups["psource"], vdd - bias.vbp, vdd - fold, 0.0),
+        "pcascode":     operating_point(corner, groups["pcascode"], fold - bias.vbpc, fold - vcm, vdd - fold),
+        "ncascode":     operating_point(corner, groups["ncascode"], bias.vbnc - low, vcm - low, low),
+        "sink":         operating_point(corner, groups["sink"], cmc, low, 0.0),
+    }
+    bias_groups = sizing.bias
+    points["reference"] = operating_point(corner, bias_groups["reference"], bias.vbn, bias.vbn, 0.0)
+    points["pbias_sink"] = operating_point(corner, bias_groups["pbias_sink"], bias.vbn, bias.vbp, 0.0)
+    points["pcbias_sink"] = operating_point(corner, bias_groups["pcbias_sink"], bias.vbn, bias.vbpc, 0.0)
+    points["ncbias_source"] = operating_point(corner, bias_groups["ncbias_source"], vdd - bias.vbp,
+                                              vdd - bias.vbnc, 0.0)
+    points["tcbias_source"] = operating_point(corner, bias_groups["tcbias_source"], vdd - bias.vbp,
+                                              vdd - bias.vbnct, 0.0)
+    for name, vgs in (("pbias", vdd - bias.vbp), ("pcbias", vdd - bias.vbpc), ("ncbias", bias.vbnc),
+                      ("tcbias", bias.vbnct)):
+        points[name] = operating_point(corner, bias_groups[name], vgs, vgs, 0.0)
+    return Solution(bias, cmc, tail_current, source_current, branch, nodes, points)
+
+
+# ==============================================================================
+# Switches
+# ==============================================================================
+
+def switch_figures(corner, sizing):
+    table, vdd, fingers = corner.switches, corner.vdd, sizing.switches
+    boost = sizing.boost
+    levels = numpy.linspace(sizing.vcm - DAC_SWING, sizing.vcm + DAC_SWING, 51)
+    s2 = float(table.boot_resistance(vdd, sizing.vcmi, fingers["s2"], boost))
+    s4_levels = numpy.array([table.boot_resistance(vdd, float(level), fingers["s4"], boost) for level in levels])
+    s4 = float(table.boot_resistance(vdd, sizing.vcm, fingers["s4"], boost))
+    s3_levels = numpy.array([table.boot_resistance(vdd, float(level), fingers["s3"], boost) for level in levels])
+    s1 = float(table.boot_resistance(vdd, sizing.vcmi, fingers["s1"], boost))
+    top = table.junction("boot", vdd, sizing.vcmi)
+    bottom = table.junction("boot", vdd, sizing.vcm)
+    return {
+        "r_s2": s2, "r_s4": s4, "r_s2s4_worst": s2 + float(s4_levels.max()),
+        "r_s1s3_worst": s1 + float(s3_levels.max()),
+        # S2 is on, so both of its terminals load the loop; S1 is off with one
+        # terminal on the Cs top plate.
+        "c_sum": fingers["s2"] * top["drain"],
+        "c_top": fingers["s2"] * top["source"] + fingers["s1"] * top["drain"],
+        "c_bottom": (fingers["s3"] + fingers["s4"]) * bottom["drain"],
+    }
+
+
+# ==============================================================================
+# Small-signal loop
+# ==============================================================================
+
+SUM, TOP, BOTTOM, FOLD, OUT, LOW = range(6)
+
+
+def capacitances(solution, sizing, switch):
+    points = solution.points
+    pair, source, pcascode = points["pair"], points["psource"], points["pcascode"]
+    ncascode, sink = points["ncascode"], points["sink"]
+    return {
+        "sum":    pair["cgg"] - pair["cgd"] + switch["c_sum"],
+        "gd":     pair["cgd"],
+        "top":    switch["c_top"],
+        "bottom": switch["c_bottom"],
+        "fold":   pair["cdd"] + pair["capbd"] + source["cdd"] + source["capbd"] + pcascode["cgs"]
+                  + pcascode["capbs"],
+        "out":    pcascode["cdd"] + pcascode["capbd"] + ncascode["cdd"] + ncascode["capbd"],
+        "low":    ncascode["cgs"] + ncascode["capbs"] + sink["cdd"] + sink["capbd"],
+    }
+
+
+def half_circuit(solution, sizing, switch, omega):
+    points = solution.points
+    pair, source, pcascode = points["pair"], points["psource"], points["pcascode"]
+    ncascode, sink = points["ncascode"], points["sink"]
+    caps = capacitances(solution, sizing, switch)
+    s = 1j * omega[:, None, None]
+    y = numpy.zeros((omega.size, 6, 6), dtype=complex)
+
+    def admittance(a, b, value):
+        y[:, a, a] += value
+        if b is not None:
+            y[:, b, b] += value
+            y[:, a, b] -= value
+            y[:, b, a] -= value
+
+    def transconductance(into, out_of, control, value):
+        # Current value * v(control) leaves node out_of and enters node into
+        if out_of is not None:
+            y[:, out_of, control] += value
+        if into is not None:
+            y[:, into, control] -= value
+
+    g2, g4 = 1 / switch["r_s2"], 1 / switch["r_s4"]
+    s_scalar = s[:, 0, 0]
+    admittance(SUM, TOP, g2)
+    admittance(BOTTOM, None, g4)
+    admittance(TOP, BOTTOM, s_scalar * sizing.cs)
+    admittance(SUM, OUT, s_scalar * sizing.ci)
+    admittance(SUM, None, s_scalar * caps["sum"])
+    admittance(SUM, FOLD, s_scalar * caps["gd"])
+    admittance(TOP, None, s_scalar * caps["top"])
+    admittance(BOTTOM, None, s_scalar * caps["bottom"])
+
+    transconductance(None, FOLD, SUM, pair["gm"])
+    admittance(FOLD, None, pair["gds"] + source["gds"] + s_scalar * caps["fold"])
+
+    pgain = pcascode["gm"] + pcascode["gmbs"]
+    transconductance(OUT, FOLD, FOLD, pgain)
+    admittance(FOLD, OUT, pcascode["gds"])
+
+    ngain = ncascode["gm"] + ncascode["gmbs"]
+    transconductance(LOW, OUT, LOW, -ngain)
+    admittance(OUT, LOW, ncascode["gds"])
+    admittance(LOW, None, sink["gds"] + s_scalar * caps["low"])
+
+    admittance(OUT, None, s_scalar * (sizing.cl + sizing.cc + caps["out"]))
+    return y
+
+
+def two_port(y):
+    """Loop gain T = -y12 (y21 - y12) / (y11 y22 - y12^2) from two injections."""
+    injections = numpy.zeros((y.shape[0], y.shape[1], 2), dtype=complex)
+    injections[:, SUM, 0] = 1
+    injections[:, OUT, 1] = 1
+    voltages = numpy.linalg.solve(y, injections)
+    z11, z21 = voltages[:, SUM, 0], voltages[:, OUT, 0]
+    z12, z22 = voltages[:, SUM, 1], voltages[:, OUT, 1]
+    det = z11 * z22 - z12 * z21
+    y11, y12, y21, y22 = z22 / det, -z12 / det, -z21 / det, z11 / det
+    loop = -y12 * (y21 - y12) / (y11 * y22 - y12 * y12)
+    return loop, z21 / z11
+
+
+def crossing(frequencies, loop):
+    magnitude = numpy.abs(loop)
+    below = numpy.flatnonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))
+    if not below.size:
+        return None, None
+    index = below[0]
+    fraction = math.log(magnitude[index]) / (math.log(magnitude[index]) - math.log(magnitude[index + 1]))
+    frequency = math.exp(math.log(frequencies[index]) + fraction * math.log(frequencies[index + 1] / frequencies[index]))
+    phase = numpy.unwrap(numpy.angle(loop))
+    angle = phase[index] + fraction * (phase[index + 1] - phase[index])
+    return frequency, 180 + math.degrees(angle)
+
+
+# ==============================================================================
+# Common-mode loop
+# ==============================================================================
+
+CM_NODES = 9
+(CM_SUM, CM_TOP, CM_BOTTOM, CM_FOLD, CM_OUT, CM_LOW, CM_TAIL, CM_MIDDLE, CM_CMC) = range(CM_NODES)
+
+
+def cm_loop(solution, sizing, switch, frequencies):
+    """CMFB loop gain of one half, broken at the sink gate."""
+    points = solution.points
+    pair, source, pcascode = points["pair"], points["psource"], points["pcascode"]
+    ncascode, sink = points["ncascode"], points["sink"]
+    tail, tail_cascode = points["tail"], points["tail_cascode"]
+    caps = capacitances(solution, sizing, switch)
+    omega = 2 * math.pi * numpy.asarray(frequencies, dtype=float)
+    s = 1j * omega
+    y = numpy.zeros((omega.size, CM_NODES, CM_NODES), dtype=complex)
+
+    def admittance(a, b, value):
+        y[:, a, a] += value
+        if b is not None:
+            y[:, b, b] += value
+            y[:, a, b] -= value
+            y[:, b, a] -= value
+
+    def transconductance(into, out_of, control, value, reference=None):
+        for node, sign in ((out_of, 1), (into, -1)):
+            if node is None:
+                continue
+            y[:, node, control] += sign * value
+            if reference is not None:
+                y[:, node, reference] -= sign * value
+
+    admittance(CM_SUM, CM_TOP, 1 / switch["r_s2"])
+    admittance(CM_BOTTOM, None, 1 / switch["r_s4"])
+    admittance(CM_TOP, CM_BOTTOM, s * sizing.cs)
+    admittance(CM_SUM, CM_OUT, s * sizing.ci)
+    admittance(CM_SUM, CM_TAIL, s * (pair["cgg"] - pair["cgd"]))
+    admittance(CM_SUM, None, s * switch["c_sum"])
+    admittance(CM_SUM, CM_FOLD, s * caps["gd"])
+    admittance(CM_TOP, None, s * caps["top"])
+    admittance(CM_BOTTOM, None, s * caps["bottom"])
+
+    # Pair, gate at the summing node and source at the shared tail
+    transconductance(CM_TAIL, CM_FOLD, CM_SUM, pair["gm"], CM_TAIL)
+    transconductance(CM_TAIL, CM_FOLD, CM_TAIL, -pair["gmbs"])
+    admittance(CM_FOLD, CM_TAIL, pair["gds"])
+    admittance(CM_TAIL, None, s * pair["capbs"])
+
+    # Each half sees half of the tail devices
+    cascode_gain = (tail_cascode["gm"] + tail_cascode["gmbs"]) / 2
+    transconductance(CM_MIDDLE, CM_TAIL, CM_MIDDLE, -cascode_gain)
+    admittance(CM_TAIL, CM_MIDDLE, tail_cascode["gds"] / 2)
+    admittance(CM_TAIL, None, s * (tail_cascode["cdd"] + tail_cascode["capbd"]) / 2)
+    admittance(CM_MIDDLE, None, (tail["gds"] + s * (tail["cdd"] + tail["capbd"] + tail_cascode["cgs"]
+                                                     + tail_cascode["capbs"])) / 2)
+
+    admittance(CM_FOLD, None, source["gds"] + s * caps["fold"])
+    transconductance(CM_OUT, CM_FOLD, CM_FOLD, pcascode["gm"] + pcascode["gmbs"])
+    admittance(CM_FOLD, CM_OUT, pcascode["gds"])
+    transconductance(CM_LOW, CM_OUT, CM_LOW, -(ncascode["gm"] + ncascode["gmbs"]))
+    admittance(CM_OUT, CM_LOW, ncascode["gds"])
+    admittance(CM_LOW, None, sink["gds"] + s * caps["low"])
+    admittance(CM_OUT, None, s * (sizing.cl + caps["out"]))
+
+    # Sensing capacitor to cmc, which carries the sink gate of this half
+    admittance(CM_OUT, CM_CMC, s * sizing.cc)
+    admittance(CM_CMC, None, s * sink["cgg"])
+
+    drive = numpy.zeros((omega.size, CM_NODES), dtype=complex)
+    drive[:, CM_LOW] = -sink["gm"]
+    voltages = numpy.linalg.solve(y, drive[:, :, None])[:, :, 0]
+    return -voltages[:, CM_CMC]
+
+
+# ==============================================================================
+# Swing
+# ==============================================================================
+
+def lower_current(corner, sizing, solution, out):
+    groups, bias = sizing.groups, solution.bias
+    low, high = numpy.zeros_like(out), numpy.minimum(out, corner.table(groups["ncascode"]).vsb[-1])
+    for _ in range(BISECTIONS):
+        node = (low + high) / 2
+        cascode = current(corner, groups["ncascode"], bias.vbnc - node, out - node, node)
+        sink = current(corner, groups["sink"], solution.cmc, node, 0.0)
+        low = numpy.where(cascode > sink, node, low)
+        high = numpy.where(cascode > sink, high, node)
+    node = (low + high) / 2
+    return node, current(corner, groups["sink"], solution.cmc, node, 0.0)
+
+
+def fold_voltage(corner, sizing, solution, out, total):
+    groups, bias, vdd = sizing.groups, solution.bias, corner.vdd
+    low = numpy.maximum(out, vdd - corner.table(groups["pcascode"]).vsb[-1])
+    high = numpy.full_like(out, vdd)
+    for _ in range(BISECTIONS):
+        node = (low + high) / 2
+        flow = current(corner, groups["pcascode"], node - bias.vbpc, node - out, vdd - node)
+        high = numpy.where(flow > total, node, high)
+        low = numpy.where(flow > total, low, node)
+    return (low + high) / 2
+
+
+def side_gain(corner, sizing, solution, out):
+    groups, bias, vdd = sizing.groups, solution.bias, corner.vdd
+    low, total = lower_current(corner, sizing, solution, out)
+    fold = fold_voltage(corner, sizing, solution, out, total)
+    tail = solution.nodes["tail"]
+    table = {name: corner.table(groups[name]) for name in GROUPS}
+
+    def values(name, vgs, vds, vsb, quantities):
+        group = groups[name]
+        point = table[name].at(group.l, clip(vgs, table[name].vgs), clip(vds, table[name].vds),
+                               clip(vsb, table[name].vsb), quantities)
+        return {key: value * group.fingers for key, value in point.items()}
+
+    pair = values("pair", sizing.vcmi - tail, fold - tail, tail, ("gm", "gds"))
+    source = values("psource", vdd - bias.vbp, vdd - fold, 0.0, ("gds",))
+    pcascode = values("pcascode", fold - bias.vbpc, fold - out, vdd - fold, ("gm", "gmbs", "gds"))
+    ncascode = values("ncascode", bias.vbnc - low, out - low, low, ("gm", "gmbs", "gds"))
+    sink = values("sink", solution.cmc, low, 0.0, ("gds",))
+
+    below = 1 / (pair["gds"] + source["gds"])
+    upper = 1 / pcascode["gds"] + below * (1 + (pcascode["gm"] + pcascode["gmbs"]) / pcascode["gds"])
+    lower = 1 / ncascode["gds"] + (1 / sink["gds"]) * (1 + (ncascode["gm"] + ncascode["gmbs"]) / ncascode["gds"])
+    return pair["gm"] * upper * lower / (upper + lower)
+
+
+def swing(corner, sizing, solution):
+    limit = 2 * min(corner.vdd - sizing.vcm, sizing.vcm)
+    vod = numpy.arange(0, limit, SWING_STEP)
+    gain = (side_gain(corner, sizing, solution, sizing.vcm + vod / 2)
+            + side_gain(corner, sizing, solution, sizing.vcm - vod / 2)) / 2
+    fallen = numpy.flatnonzero(gain < SWING_DROP * gain[0])
+    if not fallen.size:
+        raise OtaError(f"the incremental gain never falls by 6 dB within {limit:g} V at {corner.name}")
+    index = fallen[0]
+    edge = numpy.interp(SWING_DROP * gain[0], [gain[index], gain[index - 1]], [vod[index], vod[index - 1]])
+    return 2 * float(edge), float(gain[0])
+
+
+# ==============================================================================
+# Mismatch
+# ==============================================================================
+
+# Threshold mismatch of one finger, from the kit's _mm sections: sigma is the
+# mismatch parameter over sqrt(W L) times the geometry factor of each device.
+MISMATCH_FACTORS = {
+    "nfet_01v8": lambda w, l: (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999),
+    "pfet_01v8": lambda w, l: 1.0,
+}
+
+
+def mismatch_parameter(kit, name):
+    models = gmid.library(kit).parent / "continuous" / "models_global.spice"
+    match = re.search(rf"sw_mm_vth0_{re.escape(gmid.PREFIX + name)}\s*=\s*(\S+)", models.read_text())
+    if not match:
+        raise OtaError(f"kit {kit} has no mismatch parameter for {name}")
+    return float(match[1])
+
+
+def threshold_sigma(kit, group):
+    if group.device not in MISMATCH_FACTORS:
+        raise OtaError(f"no mismatch rule for {group.device}")
+    one = mismatch_parameter(kit, group.device) / math.sqrt(group.w * group.l)
+    return one * MISMATCH_FACTORS[group.device](group.w, group.l) / math.sqrt(group.fingers)
+
+
+def branch_sigmas(corner, sizing, solution, kit):
+    """Sigma of the tail, source and folding-branch currents of one side."""
+    points = solution.points
+    ratio = {name: point.values["gm"] / point.values["id"] for name, point in points.items()}
+    sigma = {name: threshold_sigma(kit, point.group) for name, point in points.items()}
+    tail = solution.tail_current
+    source = solution.source_current
+
+    # Relative current sensitivities to each threshold, with the reference
+    # and the PMOS diode shared by every mirror. A change of the PMOS diode's
+    # current reaches the sources scaled by their gm/ID over the diode's.
+    tail_terms = {"reference": ratio["tail"], "tail": ratio["tail"]}
+    scale = ratio["psource"] / ratio["pbias"]
+    source_terms = {"reference": ratio["pbias_sink"] * scale, "pbias_sink": ratio["pbias_sink"] * scale,
+                    "pbias": ratio["psource"], "psource": ratio["psource"]}
+    devices = set(tail_terms) | set(source_terms)
+    variance_tail = sum((tail * tail_terms.get(name, 0.0) * sigma[name]) ** 2 for name in devices)
+    variance_source = sum((source * source_terms.get(name, 0.0) * sigma[name]) ** 2 for name in devices)
+    variance_branch = sum(((source * source_terms.get(name, 0.0) - tail / 2 * tail_terms.get(name, 0.0))
+                           * sigma[name]) ** 2 for name in devices)
+    return {"tail": math.sqrt(variance_tail), "source": math.sqrt(variance_source),
+            "branch": math.sqrt(variance_branch)}
+
+
+# ==============================================================================
+# Figures
+# ==============================================================================
+
+def predict(sizing, corner_name, vdd, tables_dir="build/gmid", kit=gmid.KIT):
+    gmid.library(kit)
+    corner = Corner(corner_name, vdd, tables_dir, sizing, kit)
+    bias = solve_bias(corner, sizing)
+    solution = solve(corner, sizing, bias)
+    switch = switch_figures(corner, sizing)
+    points = solution.points
+    pair = points["pair"]
+
+    loop, gain_curve = two_port(half_circuit(solution, sizing, switch, 2 * math.pi * FREQUENCIES))
+    ugf, pm = crossing(FREQUENCIES, loop)
+    _, gain_low = two_port(half_circuit(solution, sizing, switch, numpy.array([2 * math.pi * GAIN_FREQUENCY])))
+    gain = float(abs(gain_low[0]))
+
+    caps = capacitances(solution, sizing, switch)
+    cp = caps["sum"] + caps["gd"] + caps["top"]
+    load = sizing.cl + sizing.cc + caps["out"]
+    beta = settling.feedback_factor(sizing.cs, cp, sizing.ci)
+    ceq = settling.ceq_closed_loop(sizing.cs, cp, sizing.ci, load)
+    tau = settling.time_constant(ceq, pair["gm"])
+
+    # One side rises with half the tail current, and the other falls with the
+    # folding-branch current where that is the smaller.
+    rise_current = solution.tail_current / 2
+    fall_current = min(solution.tail_current / 2, solution.branch_current)
+    sr_rise = settling.slew_rate(rise_current, ceq) / beta
+    sr_fall = settling.slew_rate(fall_current, ceq) / beta
+    veff_rise = settling.effective_overdrive(rise_current, pair["gm"])
+    veff_fall = settling.effective_overdrive(fall_current, pair["gm"])
+
+    vnorm = sizing.cs / sizing.ci * sizing.vstep / 2
+    if ugf is None:
+        dynamic = 1.0
+    else:
+        gb_norm = ugf / sizing.fs
+        dynamic = (settling.settling_error(gb_norm, vnorm, veff_rise)
+                   + settling.settling_error(gb_norm, vnorm, veff_fall)) / 2
+    _, scale = settling.finite_gain(gain, sizing.cs / sizing.ci, beta)
+    settle = dynamic + (1 - float(scale))
+
+    swing_vpp, _ = swing(corner, sizing, solution)
+    cm = cm_loop(solution, sizing, switch, numpy.array([CM_FREQUENCY]))
+    cm_curve = cm_loop(solution, sizing, switch, FREQUENCIES)
+    cm_ugf, cm_pm = crossing(FREQUENCIES, cm_curve)
+
+    tail, tail_cascode = points["tail"], points["tail_cascode"]
+    icmr_low = pair.vgs + solution.nodes["middle"] + tail_cascode.values["vdsat"] + SATURATION_MARGIN
+    icmr_high = min(corner.vdd, sizing.vcmi + solution.nodes["fold"] - solution.nodes["tail"]
+                    - pair.values["vdsat"] - SATURATION_MARGIN)
+
+    kelvin = corner.temp + KELVIN
+    thermal = 4 * BOLTZMANN * kelvin * GAMMA / pair["gm"] * (1 + (points["psource"]["gm"] + points["sink"]["gm"])
+                                                               / pair["gm"])
+    band = NOISE_BAND[1] - NOISE_BAND[0]
+    ratio = sizing.cs / sizing.ci
+    output_noise = 2 * band * (thermal / beta ** 2 + 4 * BOLTZMANN * kelvin * (switch["r_s2"] + switch["r_s4"])
+                               * ratio ** 2)
+    noise = math.sqrt(output_noise) / ratio
+
+    sigmas = branch_sigmas(corner, sizing, solution, kit)
+    replica = solution.source_current * sizing.replica_fingers / sizing.groups["psource"].fingers
+    idd = 2 * solution.source_current + sum(bias.currents.values()) + replica
+
+    figures = {
+        "gain_db":          20 * math.log10(gain),
+        "ugf_mhz":          ugf / 1e6 if ugf else 0.0,
+        "pm_deg":           pm if pm is not None else 0.0,
+        "beta":             beta,
+        "ceq_pf":           ceq * 1e12,
+        "tau_ns":           tau * 1e9,
+        "sr_rise_vus":      sr_rise * 1e-6,
+        "sr_fall_vus":      sr_fall * 1e-6,
+        "veff_mv":          min(veff_rise, veff_fall) * 1e3,
+        "settle_pct":       100 * settle,
+        "swing_vpp":        swing_vpp,
+        "icmr_low_v":       icmr_low,
+        "icmr_high_v":      icmr_high,
+        "noise_uvrms":      noise * 1e6,
+        "cm_loop_db":       20 * math.log10(abs(cm[0])),
+        "cm_ugf_mhz":       cm_ugf / 1e6 if cm_ugf else 0.0,
+        "cm_pm_deg":        cm_pm if cm_pm is not None else 0.0,
+        "gm_pair_ms":       pair["gm"] * 1e3,
+        "cp_ff":            cp * 1e15,
+        "cload_ff":         load * 1e15,
+        "r_s2_ohm":         switch["r_s2"],
+        "r_s4_ohm":         switch["r_s4"],
+        "r_s2s4_worst_ohm": switch["r_s2s4_worst"],
+        "r_s1s3_worst_ohm": switch["r_s1s3_worst"],
+        "tail_ua":          solution.tail_current * 1e6,
+        "source_ua":        solution.source_current * 1e6,
+        "branch_ua":        solution.branch_current * 1e6,
+        "sigma_tail_ua":    sigmas["tail"] * 1e6,
+        "sigma_source_ua":  sigmas["source"] * 1e6,
+        "sigma_branch_ua":  sigmas["branch"] * 1e6,
+        "idd_ma":           idd * 1e3,
+    }
+    return {"figures": figures, "points": points, "solution": solution, "ugf_found": ugf is not None}
+
+
+def unsaturated(result):
+    return [name for name, point in result["points"].items() if not point.saturated]
+
+
+def report(result):
+    lines = [f"{name:18s} = {value:.4g}" for name, value in result["figures"].items()]
+    for name, point in result["points"].items():
+        state = "saturated" if point.saturated else "OUT OF SATURATION"
+        lines.append(f"{'sat_' + name:18s} = {point.headroom * 1e3:.0f} mV  ({state}, VDS {point.vds:.3f} V, "
+                     f"VDSAT {point.values['vdsat']:.3f} V)")
+    return "\n".join(lines)
+
+
+def worst(results, name, sense):
+    """Corner of the worst figure; sense 'low' picks the least, 'high' the greatest."""
+    if not results:
+        raise OtaError("no corner results to pick from")
+    if sense not in ("low", "high"):
+        raise OtaError(f"sense must be low or high, got {sense!r}")
+    pick = min if sense == "low" else max
+    corner = pick(results, key=lambda key: results[key]["figures"][name])
+    return corner, results[corner]["figures"][name]
+
+
+# ==============================================================================
+# ngspice deck of a sizing
+# ==============================================================================
+
+BENCHES = gmid.ROOT / "benches" / "sizing"
+STEP = 0.01
+
+
+def device_line(name, drain, gate, source, body, group):
+    diffusion = gmid.DIFFUSION_UM * group.w
+    perimeter = 2 * (group.w + gmid.DIFFUSION_UM)
+    # One line per group with mult beside m, so the kit's mismatch sections
+    # would see every finger (the mismatch trap of an instance's m).
+    return (f"x{name:<8s} {drain:<7s} {gate:<7s} {source:<7s} {body:<4s} {gmid.PREFIX}{group.device} "
+            f"w={group.w:g} l={group.l:g} nf=1 ad={diffusion:.4g} as={diffusion:.4g} pd={perimeter:.4g} "
+            f"ps={perimeter:.4g} m={group.fingers} mult={group.fingers}")
+
+
+def switch_group(name, fingers):
+    switch = switch_tables.SWITCHES["boot"]
+    return Group(name, switch.device, switch.w, switch.l, fingers)
+
+
+def sizing_deck(sizing, corner_name, vdd, kit=gmid.KIT):
+    process, temp = gmid.corner(corner_name)
+    groups, bias = sizing.groups, sizing.bias
+    replica = Group("replica", groups["psource"].device, groups["psource"].w, groups["psource"].l,
+                    sizing.replica_fingers)
+    replica_sink = Group("replica_sink", groups["sink"].device, groups["sink"].w, groups["sink"].l,
+                         max(1, round(groups["sink"].fingers * sizing.replica_fingers / groups["psource"].fingers)))
+    bias_lines = [
+        device_line("ref",   "ibias", "ibias", "0",   "0",   bias["reference"]),
+        device_line("pbs",   "vbp",   "ibias", "0",   "0",   bias["pbias_sink"]),
+        device_line("pb",    "vbp",   "vbp",   "vdd", "vdd", bias["pbias"]),
+        device_line("pcs",   "vbpc",  "ibias", "0",   "0",   bias["pcbias_sink"]),
+        device_line("pc",    "vbpc",  "vbpc",  "vdd", "vdd", bias["pcbias"]),
+        device_line("ncs",   "vbnc",  "vbp",   "vdd", "vdd", bias["ncbias_source"]),
+        device_line("nc",    "vbnc",  "vbnc",  "0",   "0",   bias["ncbias"]),
+        device_line("tcs",   "vbnct", "vbp",   "vdd", "vdd", bias["tcbias_source"]),
+        device_line("tc",    "vbnct", "vbnct", "0",   "0",   bias["tcbias"]),
+        device_line("rep",   "vrep",  "vbp",   "vdd", "vdd", replica),
+        device_line("reps",  "vrep",  "vrep",  "0",   "0",   replica_sink),
+    ]
+    core_lines = [
+        device_line("tail",  "middle", "ibias", "0",      "0",   groups["tail"]),
+        device_line("tailc", "tail",   "vbnct", "middle", "0",   groups["tail_cascode"]),
+    ]
+    for side, sense in (("p", "p"), ("n", "n")):
+        core_lines += [
+            device_line(f"m1{side}", f"f{side}",   f"sum{sense}", "tail",      "0",   groups["pair"]),
+            device_line(f"m3{side}", f"f{side}",   "vbp",         "vdd",       "vdd", groups["psource"]),
+            device_line(f"m5{side}", f"out{side}", "vbpc",        f"f{side}",  "vdd", groups["pcascode"]),
+            device_line(f"m7{side}", f"out{side}", "vbnc",        f"low{side}", "0",  groups["ncascode"]),
+            device_line(f"m9{side}", f"low{side}", "cmg",         "0",         "0",   groups["sink"]),
+        ]
+    gate_on_top = sizing.vcmi + sizing.boost * vdd
+    gate_on_bottom = sizing.vcm + sizing.boost * vdd
+    switch_lines = [
+        f"vg2    gs2  0  {gate_on_top:.4g}",
+        f"vg4    gs4  0  {gate_on_bottom:.4g}",
+    ]
+    for side in ("p", "n"):
+        switch_lines += [
+            device_line(f"s1{side}", f"top{side}", "0",   "vcmi",       "0", switch_group("s1", sizing.switches["s1"])),
+            device_line(f"s2{side}", f"sum{side}", "gs2", f"top{side}", "0", switch_group("s2", sizing.switches["s2"])),
+            device_line(f"s3{side}", "vcm",        "0",   f"bot{side}", "0", switch_group("s3", sizing.switches["s3"])),
+            device_line(f"s4{side}", f"bot{side}", "gs4", f"dac{side}", "0", switch_group("s4", sizing.switches["s4"])),
+        ]
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(BENCHES), undefined=jinja2.StrictUndefined,
+                                     keep_trailing_newline=True)
+    return environment.get_template("loop.sp.j2").render(
+        title=f"hand-sized OTA in the integrator {corner_name} vdd={vdd:g}", library=gmid.library(kit),
+        process=process, temp=f"{temp:g}", vdd=f"{vdd:g}", iref=f"{sizing.iref:g}", vcmi=f"{sizing.vcmi:g}",
+        vcm=f"{sizing.vcm:g}", step_half=STEP / 2, cs=f"{sizing.cs:g}", ci=f"{sizing.ci:g}", cl=f"{sizing.cl:g}",
+        cc=f"{sizing.cc:g}", cmc_start=0.7, sink_model=groups["sink"].device, bias=bias_lines, core=core_lines, switches=switch_lines)

@@ -13,8 +13,8 @@ Two commands are needed on a fresh machine, run from the repository root.
 
 | Command      | Job |
 |--------------|-----|
-| `make`       | draws every leaf device, layout and netlist from source, runs the settling and modulator studies and the sign-off |
-| `make check` | builds, runs the tests (pytest) and then `signoff run signoff/integrator.toml` whole |
+| `make`       | draws every leaf device, layout and netlist from source, builds the gm/ID and switch tables, runs the settling and modulator studies, prints the OTA model's figures and runs the sign-off |
+| `make check` | builds the cells and the tables, runs the tests (pytest) and then `signoff run signoff/integrator.toml` whole |
 
 The tools below must be on the PATH. CI (`.ci/run`) installs the Python
 packages itself and fails with a clear message when a tool is missing.
@@ -40,9 +40,14 @@ and `kahsettle settling` writes its study of the required GB_norm against the
 integrator input level into `build/settling`. `kahsettle modulator` runs the
 behavioural 2(4b)-1-1-1(4b) cascade, in which every integrator update passes
 through the settling model, and writes the first-stage input histogram, the
-ideal SNDR and an SNDR sweep against GB_norm into `build/modulator`. The
-sizing in `design/ota.toml` and the tile maps in `design/*.tiles` give the
-units of each cell.
+ideal SNDR and an SNDR sweep against GB_norm into `build/modulator`.
+`kahsettle gmid` runs the kit's models through ngspice into the gm/ID tables of
+nfet_01v8 and pfet_01v8 and the switch tables, at five corners, in
+`build/gmid`, and `kahsettle lookup` reads one finger from them.
+`kahsettle ota` predicts the OTA's figures in the integrator from the sizing in
+`design/ota.toml` and those tables, and calls the settling model for the
+closed-loop load and the settling error. The sizing and the tile maps in
+`design/*.tiles` give the units of each cell.
 `kahsettle leaves` draws each distinct unit once in Magic (`magic/leaf.tcl`) into
 `build/leaf`. `kahsettle gds` places and routes the units of one map into
 `build/gds/CELL.gds`, and `kahsettle spice` writes the schematic of the same
@@ -51,12 +56,13 @@ keeps the last good output or writes none.
 
 ## 3 Cells
 
-The cells drawn so far are listed below. The areas are the figures of the
-sign-off run recorded in docs/budget.md.
+The cells drawn so far are listed below. The areas are the figures that
+`signoff run signoff/integrator.toml` printed on 2026-12-21, after the pair
+was redrawn for the hand sizing.
 
 | Cell | Contents | Area (um2) |
 |------|----------|------------|
-| `pair` | NMOS input pair, 12 fingers of 2 um by 0.20 um per side, common centroid in two rows with a dummy column at each end, ptap guard ring and an outer ntap ring | 448.8 |
+| `pair` | NMOS input pair, 16 fingers of 2 um by 0.25 um per side, common centroid in two rows with a dummy column at each end, ptap guard ring and an outer ntap ring | 535.8 |
 | `caps` | Cs+, Cs-, CI+ and CI-, four cap_mim_m3_1 units of 7.76 um each (500.6 fF), common centroid inside a ring of dummy units tied to vss | 7961.3 |
 
 ## 4 Documents
@@ -69,4 +75,6 @@ sign-off run recorded in docs/budget.md.
 | docs/review.md | the findings of the design review and what shows each fix |
 | docs/budget.md | measured run times |
 | docs/benches.md | rules that the testbenches still to be built must keep |
-| doc/design_review.rst | cases of the second plan review, with the simulations that show them |
+| docs/loop-cases.md | cases of the second plan review, with the simulations that show them |
+| docs/gmid.md | gm/ID and switch tables, their figures and what they cover |
+| docs/ota-model.md | OTA model, hand sizing, predicted figures and the comparison with ngspice |

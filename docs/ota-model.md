@@ -1,0 +1,195 @@
+# OTA model
+
+## 1 Design
+
+`kahsettle ota SIZING --corner CORNER --vdd V` predicts the figures of the
+NMOS-input folded cascode in the integration phase of the first integrator
+from the gm/ID and switch tables (gm/ID tables, sections 1 and 3). The model
+is kahsettle/ota.py. Its circuit is the one netlisted by the sizing deck
+(benches/sizing/loop.sp.j2), so each device of the deck is a group of the
+model.
+
+| Group | Device | Drain | Gate | Source |
+|-------|--------|-------|------|--------|
+| pair | nfet_01v8 | folding node | summing node | tail |
+| tail_cascode | nfet_01v8 | tail | vbnct | middle |
+| tail | nfet_01v8 | middle | vbn | vss |
+| psource | pfet_01v8 | folding node | vbp | vdd |
+| pcascode | pfet_01v8 | output | vbpc | folding node |
+| ncascode | nfet_01v8 | output | vbnc | low |
+| sink | nfet_01v8 | low | cmc | vss |
+
+The bias network is fed from the 10 uA reference into `ibias`. An NMOS diode
+(reference) sets vbn for the tail and for the NMOS bias sinks, and a PMOS
+diode (pbias) sets vbp for the sources. Each cascode gate comes from a long
+diode of its own (pcbias, ncbias, tcbias) fed by a mirror of vbn or vbp. The
+CMFB is represented by its sensing capacitors Cc on the outputs, its refresh
+capacitors Cr and a replica PMOS source for the refresh level. cmc is held by
+the CM servo of the deck.
+
+The model works in four steps, all at the corner's table:
+
+1. The bias voltages follow from the diodes at their currents, and the tail
+   and source currents from the mirrors at their own VDS. The folding-branch
+   current is the source current less half the tail current, and cmc is the
+   sink gate voltage that carries it, as the CM servo sets it.
+2. The node voltages with zero differential output and the output common
+   mode at vcm follow by fixed-point iteration, and every device's operating
+   point is read from the table. A device counts as saturated while its VDS
+   exceeds VDSAT by 50 mV.
+3. The half circuit of the integration phase is solved as a nodal admittance
+   matrix: Cs in series with S2 and S4, CI, CL and Cc on the output, the
+   pair's capacitance and the junctions of S1 and S2 at the summing node and
+   the top plate, and the folding node with its own capacitance. Two current
+   injections, at the summing node and at the output, give the two-port loop
+   gain T = -y12 (y21 - y12) / (y11 y22 - y12^2), as the benches take it
+   (Integrator loop cases, section 2). gain_db is Vod/Vid at 10 Hz.
+4. The settling figures come from the settling model. beta, ceq and tau are
+   its feedback factor, closed-loop load and time constant Ceq/gm. The slew
+   rate of each output edge is the edge current over beta Ceq, where the
+   rising side gets half the tail current and the falling side the smaller of
+   that and the folding-branch current. settle_pct is the mean of the two
+   edges' errors at GB_norm = ugf/fs for the 0.2 V step, plus the static
+   error of the finite gain.
+
+The swing is found by the row's own rule. The differential output is stepped
+in 4 mV steps with the sinks at their cmc, the current of each output branch
+is solved from its NMOS stack, the folding node from its PMOS cascode, and the
+incremental gain gm1 (Rup || Rdown) of both sides is averaged. swing_vpp is
+twice the differential output at which that gain has fallen by 6 dB. cm_loop_db
+is the CMFB loop gain at 100 kHz of the common-mode half circuit, broken at
+the sink gate and closed through Cc, with the tail and its cascode in the
+loop (DR24). The noise is the thermal noise of the pair, the sources and the
+sinks (gamma = 1) and of S2 and S4, integrated from 1 kHz to 3.125 MHz and
+referred to the input by Cs/CI. The sigma of each branch current comes from
+the kit's threshold mismatch (sw_mm_vth0 over sqrt(W L) with the device's
+geometry factor, each finger drawn alone) and the gm/ID of each mirror, with
+the reference and the PMOS diode shared by the tail and the sources (DR27).
+idd is twice the source current plus the bias branches, the replica and the
+reference.
+
+## 2 Hand sizing
+
+The hand sizing of design/ota.toml is the first point at which the model is
+checked. It stays marked as a hand estimate until the sizing search replaces
+it. The groups are listed in the table below, with fingers of 2 um per side
+for the output branch.
+
+| Group | L (um) | Fingers | Group | L (um) | Fingers |
+|-------|--------|---------|-------|--------|---------|
+| pair | 0.25 | 16 | reference | 0.5 | 2 |
+| tail | 0.5 | 48 | pbias_sink, pbias | 0.5 | 2, 4 |
+| tail_cascode | 0.5 | 48 | pcbias_sink, pcbias | 0.5, 2.0 | 1, 1 |
+| psource | 0.5 | 80 | ncbias_source, ncbias | 0.5, 2.0 | 7, 1 |
+| pcascode | 0.5 | 34 | tcbias_source, tcbias | 0.5, 2.0 | 7, 1 |
+| ncascode | 0.5 | 12 | replica | 0.5 | 8 |
+| sink | 1.0 | 22 | | | |
+
+The levels are vcm = 0.75 V and vcmi = 1.30 V, and Cc = 100 fF and
+Cr = 50 fF. S1 to S4 are bootstrapped nfet_01v8 of 2, 3, 4 and 4 fingers of
+4/0.15 um, with the gate held 0.95 VDD above the source.
+
+## 3 Predicted figures
+
+The figures below were printed by `kahsettle ota design/ota.toml --corner
+CORNER --vdd V` on 2026-12-21, with the tables of `kahsettle gmid` built the
+same day. Every device is saturated at these six points.
+
+| Figure | tt 1.8 V 27 C | ss 1.62 V 125 C | ss 1.62 V -40 C | ff 1.62 V -40 C | ff 1.62 V 125 C | ss 1.8 V 125 C |
+|--------|------|------|------|------|------|------|
+| gain_db | 66.64 | 64.68 | 67.27 | 66.43 | 63.90 | 65.39 |
+| ugf_mhz | 145.3 | 122.7 | 157.1 | 161.2 | 127.9 | 123.7 |
+| pm_deg | 79.9 | 80.8 | 78.9 | 79.3 | 81.2 | 80.7 |
+| beta | 0.475 | 0.475 | 0.474 | 0.476 | 0.477 | 0.475 |
+| tau_ns | 1.006 | 1.193 | 0.921 | 0.897 | 1.142 | 1.188 |
+| sr_rise_vus | 120.2 | 122.2 | 115.9 | 117.0 | 123.7 | 122.7 |
+| sr_fall_vus | 81.6 | 83.4 | 70.0 | 71.4 | 85.9 | 87.2 |
+| veff_mv | 78.0 | 94.5 | 61.1 | 60.9 | 93.5 | 98.4 |
+| settle_pct | 0.115 | 0.179 | 0.102 | 0.109 | 0.175 | 0.165 |
+| swing_vpp | 1.744 | 1.259 | 1.738 | 1.756 | 1.286 | 1.489 |
+| icmr_low_v | 1.171 | 1.239 | 1.160 | 1.115 | 1.183 | 1.245 |
+| cm_loop_db | 48.3 | 46.3 | 47.7 | 48.2 | 47.1 | 46.8 |
+| noise_uvrms | 25.9 | 32.5 | 21.7 | 21.5 | 31.8 | 32.6 |
+| r_s2s4_worst_ohm | 133 | 218 | 145 | 100 | 168 | 189 |
+| branch_ua | 73.5 | 75.6 | 63.4 | 64.1 | 77.2 | 79.0 |
+| sigma_branch_ua | 11.4 | 9.7 | 12.2 | 12.5 | 10.0 | 9.9 |
+| idd_ma | 0.441 | 0.451 | 0.409 | 0.411 | 0.455 | 0.460 |
+
+The falling edge is the slow one at every corner, because the folding-branch
+current lies below half the tail current. The sigma of the folding-branch
+current is 13 % to 20 % of its value. It is set by the few-finger devices of
+the bias network, first the two-finger sink of the PMOS diode and then the
+four-finger diode itself, so the bias devices need more fingers before the
+yield row (DR27).
+
+The branch sigmas were compared once with ngspice outside CI, on 2026-12-21.
+The sizing deck of section 4 at tt, 1.8 V, 27 C was run 40 times at an
+operating point with the kit's tt_mm section and `.option seed=N` for N = 1
+to 40, and the drain currents of the cascodes, the tail and one source were
+read. The standard deviations are given in the table below against the
+model. The standard error of a 40-sample deviation is about 11 %.
+
+| Current | Model mean (uA) | ngspice mean (uA) | Model sigma (uA) | ngspice sigma (uA) |
+|---------|------|------|------|------|
+| tail | 216.7 | 215.2 | 10.4 | 12.4 |
+| source, one side | 181.8 | 180.3 | 13.8 | 12.6 |
+| folding branch, one side | 73.5 | 72.7 | 11.4 | 8.6 |
+
+The model reads the folding-branch sigma 33 % high, so the 4-sigma rule of
+the search will be conservative with it. The two sides' branch currents
+moved together (correlation 0.994), because the sinks, which share cmc, set
+the current of each side.
+
+## 4 Model against ngspice
+
+The sizing deck is rendered from design/ota.toml by `ota.sizing_deck` and run
+with ngspice-45. It holds the whole OTA with its bias network from the 10 uA
+reference, Cs, CI, CL and Cc as bench capacitors, S2 and S4 as real
+bootstrapped devices with their gates held at DC, S1 and S3 off, the DC
+servos of the ac bench (architecture, section 4) and the two injections of
+the two-port loop gain. tau is read from a held-phase transient of a 10 mV
+DAC step, as the difference of a run with the step and one without. The last
+run opens the join of the sink gates and the sensing node and drives the
+gates, which gives the common-mode loop gain at 100 kHz broken where the
+model breaks it. The figures of the deck's runs on 2026-12-21 (the runs of
+tests/test_ota.py) are given in the table below against the bounds of the
+comparison.
+
+| Figure | tt 1.8 V 27 C model | ngspice | ss 1.62 V 125 C model | ngspice | Bound |
+|--------|------|------|------|------|------|
+| gain_db | 66.64 | 66.72 | 64.68 | 64.70 | 3 dB |
+| ugf_mhz | 145.3 | 136.4 | 122.7 | 115.3 | 30 % |
+| pm_deg | 79.9 | 78.4 | 80.8 | 79.3 | none |
+| tau_ns | 1.006 | 0.841 | 1.193 | not measured | 30 % |
+| idd_ma | 0.4411 | 0.4430 | 0.4505 | 0.4517 | 5 % |
+| cm_loop_db | 48.33 | 48.53 | 46.30 | 46.47 | 3 dB |
+
+The operating points agree to a few millivolts at tt (tail 476 mV, folding
+node 1.542 V, sink drain 184 mV, cmc 0.699 V in both). The model reads the
+crossover about 6 % high at both corners. tau is the time constant Ceq/gm of
+the settling model, and the transient at tt settles 16 % faster than that,
+because the feedforward through CI speeds the first part of the step.
+
+At ss, 1.62 V, 125 C the run without a step moves Vod by hundreds of
+millivolts from its first time steps (607 mV in the last run), which the
+difference of the two runs does not cancel, so its tau is not a measurement. The disturbance comes with the
+servo inductors and with the switches at zero VDS, as in DR20. In a trial run
+with S1 and S3 taken out, the step of the summing nodes at the first time
+step fell from 75 mV to 4.5 mV. The case is listed in
+signoff/pending as kahsettle:miss:sizing-step-125c, and the step bench of the
+next release, with the servo opened at the start of the transient, is where
+tau at that corner will be measured.
+
+## 5 Coverage
+
+The model covers the integration phase with p2 held, at the five table
+corners and at either supply. It leaves out the following:
+
+- the sampling phase, the bootstrap circuits and the charge the switches inject;
+- slewing beyond the single-pole settling relations of the settling model, and
+  the common-mode disturbance of unequal edges;
+- the flicker noise and the noise of the bias network and the CMFB;
+- the CMFB's own switches, its static offset and its refresh phase;
+- the CM servo's hold of cmc at every output level in the swing sweep, where
+  cmc stays at its value for zero output;
+- mismatch of the input pair (offset), which the settle figure subtracts.
