@@ -269,8 +269,6 @@ def build(device_name, corner_name, w, out_dir, kit=KIT, run_root=None):
                     raise GmidError(f"{key} in {run_dir / 'table.raw'} is incomplete or not finite")
                 grid[l_index, vsb_index] = numpy.abs(values).reshape(len(vds), len(vgs))
         arrays[quantity] = grid
-    # One finger carries no current at VGS = 0 and VDS = 0, and the
-    # magnitude keeps every other point positive.
     metadata = {"device": part.name, "model": part.model, "corner": corner_name, "kit": kit,
                 "temp": f"{corner(corner_name)[1]:g}", "process": corner(corner_name)[0],
                 "w": f"{w:g}", "ngspice": ngspice_version(), "deck": text,

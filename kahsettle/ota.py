@@ -432,53 +432,63 @@ def capacitances(solution, sizing, switch):
     }
 
 
+class Network:
+    """Nodal admittance matrix of a small-signal circuit, one per frequency."""
+
+    def __init__(self, nodes, omega):
+        self.s = 1j * numpy.asarray(omega, dtype=float)
+        self.y = numpy.zeros((self.s.size, nodes, nodes), dtype=complex)
+
+    def admittance(self, a, b, value):
+        self.y[:, a, a] += value
+        if b is not None:
+            self.y[:, b, b] += value
+            self.y[:, a, b] -= value
+            self.y[:, b, a] -= value
+
+    def capacitance(self, a, b, value):
+        self.admittance(a, b, self.s * value)
+
+    def transconductance(self, into, out_of, control, value, reference=None):
+        # Current value * (v(control) - v(reference)) leaves out_of and enters into
+        for node, sign in ((out_of, 1), (into, -1)):
+            if node is None:
+                continue
+            self.y[:, node, control] += sign * value
+            if reference is not None:
+                self.y[:, node, reference] -= sign * value
+
+
 def half_circuit(solution, sizing, switch, omega):
     points = solution.points
     pair, source, pcascode = points["pair"], points["psource"], points["pcascode"]
     ncascode, sink = points["ncascode"], points["sink"]
     caps = capacitances(solution, sizing, switch)
-    s = 1j * omega[:, None, None]
-    y = numpy.zeros((omega.size, 6, 6), dtype=complex)
+    net = Network(6, omega)
 
-    def admittance(a, b, value):
-        y[:, a, a] += value
-        if b is not None:
-            y[:, b, b] += value
-            y[:, a, b] -= value
-            y[:, b, a] -= value
+    net.admittance(SUM, TOP, 1 / switch["r_s2"])
+    net.admittance(BOTTOM, None, 1 / switch["r_s4"])
+    net.capacitance(TOP, BOTTOM, sizing.cs)
+    net.capacitance(SUM, OUT, sizing.ci)
+    net.capacitance(SUM, None, caps["sum"])
+    net.capacitance(SUM, FOLD, caps["gd"])
+    net.capacitance(TOP, None, caps["top"])
+    net.capacitance(BOTTOM, None, caps["bottom"])
 
-    def transconductance(into, out_of, control, value):
-        # Current value * v(control) leaves node out_of and enters node into
-        if out_of is not None:
-            y[:, out_of, control] += value
-        if into is not None:
-            y[:, into, control] -= value
+    net.transconductance(None, FOLD, SUM, pair["gm"])
+    net.admittance(FOLD, None, pair["gds"] + source["gds"])
+    net.capacitance(FOLD, None, caps["fold"])
 
-    g2, g4 = 1 / switch["r_s2"], 1 / switch["r_s4"]
-    s_scalar = s[:, 0, 0]
-    admittance(SUM, TOP, g2)
-    admittance(BOTTOM, None, g4)
-    admittance(TOP, BOTTOM, s_scalar * sizing.cs)
-    admittance(SUM, OUT, s_scalar * sizing.ci)
-    admittance(SUM, None, s_scalar * caps["sum"])
-    admittance(SUM, FOLD, s_scalar * caps["gd"])
-    admittance(TOP, None, s_scalar * caps["top"])
-    admittance(BOTTOM, None, s_scalar * caps["bottom"])
+    net.transconductance(OUT, FOLD, FOLD, pcascode["gm"] + pcascode["gmbs"])
+    net.admittance(FOLD, OUT, pcascode["gds"])
 
-    transconductance(None, FOLD, SUM, pair["gm"])
-    admittance(FOLD, None, pair["gds"] + source["gds"] + s_scalar * caps["fold"])
+    net.transconductance(LOW, OUT, LOW, -(ncascode["gm"] + ncascode["gmbs"]))
+    net.admittance(OUT, LOW, ncascode["gds"])
+    net.admittance(LOW, None, sink["gds"])
+    net.capacitance(LOW, None, caps["low"])
 
-    pgain = pcascode["gm"] + pcascode["gmbs"]
-    transconductance(OUT, FOLD, FOLD, pgain)
-    admittance(FOLD, OUT, pcascode["gds"])
-
-    ngain = ncascode["gm"] + ncascode["gmbs"]
-    transconductance(LOW, OUT, LOW, -ngain)
-    admittance(OUT, LOW, ncascode["gds"])
-    admittance(LOW, None, sink["gds"] + s_scalar * caps["low"])
-
-    admittance(OUT, None, s_scalar * (sizing.cl + sizing.cc + caps["out"]))
-    return y
+    net.capacitance(OUT, None, sizing.cl + sizing.cc + caps["out"])
+    return net.y
 
 
 def two_port(y):
@@ -524,59 +534,45 @@ def cm_loop(solution, sizing, switch, frequencies):
     tail, tail_cascode = points["tail"], points["tail_cascode"]
     caps = capacitances(solution, sizing, switch)
     omega = 2 * math.pi * numpy.asarray(frequencies, dtype=float)
-    s = 1j * omega
-    y = numpy.zeros((omega.size, CM_NODES, CM_NODES), dtype=complex)
+    net = Network(CM_NODES, omega)
 
-    def admittance(a, b, value):
-        y[:, a, a] += value
-        if b is not None:
-            y[:, b, b] += value
-            y[:, a, b] -= value
-            y[:, b, a] -= value
-
-    def transconductance(into, out_of, control, value, reference=None):
-        for node, sign in ((out_of, 1), (into, -1)):
-            if node is None:
-                continue
-            y[:, node, control] += sign * value
-            if reference is not None:
-                y[:, node, reference] -= sign * value
-
-    admittance(CM_SUM, CM_TOP, 1 / switch["r_s2"])
-    admittance(CM_BOTTOM, None, 1 / switch["r_s4"])
-    admittance(CM_TOP, CM_BOTTOM, s * sizing.cs)
-    admittance(CM_SUM, CM_OUT, s * sizing.ci)
-    admittance(CM_SUM, CM_TAIL, s * (pair["cgg"] - pair["cgd"]))
-    admittance(CM_SUM, None, s * switch["c_sum"])
-    admittance(CM_SUM, CM_FOLD, s * caps["gd"])
-    admittance(CM_TOP, None, s * caps["top"])
-    admittance(CM_BOTTOM, None, s * caps["bottom"])
+    net.admittance(CM_SUM, CM_TOP, 1 / switch["r_s2"])
+    net.admittance(CM_BOTTOM, None, 1 / switch["r_s4"])
+    net.capacitance(CM_TOP, CM_BOTTOM, sizing.cs)
+    net.capacitance(CM_SUM, CM_OUT, sizing.ci)
+    net.capacitance(CM_SUM, CM_TAIL, pair["cgg"] - pair["cgd"])
+    net.capacitance(CM_SUM, None, switch["c_sum"])
+    net.capacitance(CM_SUM, CM_FOLD, caps["gd"])
+    net.capacitance(CM_TOP, None, caps["top"])
+    net.capacitance(CM_BOTTOM, None, caps["bottom"])
 
     # Pair, gate at the summing node and source at the shared tail
-    transconductance(CM_TAIL, CM_FOLD, CM_SUM, pair["gm"], CM_TAIL)
-    transconductance(CM_TAIL, CM_FOLD, CM_TAIL, -pair["gmbs"])
-    admittance(CM_FOLD, CM_TAIL, pair["gds"])
-    admittance(CM_TAIL, None, s * pair["capbs"])
+    net.transconductance(CM_TAIL, CM_FOLD, CM_SUM, pair["gm"], CM_TAIL)
+    net.transconductance(CM_TAIL, CM_FOLD, CM_TAIL, -pair["gmbs"])
+    net.admittance(CM_FOLD, CM_TAIL, pair["gds"])
+    net.capacitance(CM_TAIL, None, pair["capbs"])
 
     # Each half sees half of the tail devices
-    cascode_gain = (tail_cascode["gm"] + tail_cascode["gmbs"]) / 2
-    transconductance(CM_MIDDLE, CM_TAIL, CM_MIDDLE, -cascode_gain)
-    admittance(CM_TAIL, CM_MIDDLE, tail_cascode["gds"] / 2)
-    admittance(CM_TAIL, None, s * (tail_cascode["cdd"] + tail_cascode["capbd"]) / 2)
-    admittance(CM_MIDDLE, None, (tail["gds"] + s * (tail["cdd"] + tail["capbd"] + tail_cascode["cgs"]
-                                                     + tail_cascode["capbs"])) / 2)
+    net.transconductance(CM_MIDDLE, CM_TAIL, CM_MIDDLE, -(tail_cascode["gm"] + tail_cascode["gmbs"]) / 2)
+    net.admittance(CM_TAIL, CM_MIDDLE, tail_cascode["gds"] / 2)
+    net.capacitance(CM_TAIL, None, (tail_cascode["cdd"] + tail_cascode["capbd"]) / 2)
+    net.admittance(CM_MIDDLE, None, tail["gds"] / 2)
+    net.capacitance(CM_MIDDLE, None, (tail["cdd"] + tail["capbd"] + tail_cascode["cgs"] + tail_cascode["capbs"]) / 2)
 
-    admittance(CM_FOLD, None, source["gds"] + s * caps["fold"])
-    transconductance(CM_OUT, CM_FOLD, CM_FOLD, pcascode["gm"] + pcascode["gmbs"])
-    admittance(CM_FOLD, CM_OUT, pcascode["gds"])
-    transconductance(CM_LOW, CM_OUT, CM_LOW, -(ncascode["gm"] + ncascode["gmbs"]))
-    admittance(CM_OUT, CM_LOW, ncascode["gds"])
-    admittance(CM_LOW, None, sink["gds"] + s * caps["low"])
-    admittance(CM_OUT, None, s * (sizing.cl + caps["out"]))
+    net.admittance(CM_FOLD, None, source["gds"])
+    net.capacitance(CM_FOLD, None, caps["fold"])
+    net.transconductance(CM_OUT, CM_FOLD, CM_FOLD, pcascode["gm"] + pcascode["gmbs"])
+    net.admittance(CM_FOLD, CM_OUT, pcascode["gds"])
+    net.transconductance(CM_LOW, CM_OUT, CM_LOW, -(ncascode["gm"] + ncascode["gmbs"]))
+    net.admittance(CM_OUT, CM_LOW, ncascode["gds"])
+    net.admittance(CM_LOW, None, sink["gds"])
+    net.capacitance(CM_LOW, None, caps["low"])
+    net.capacitance(CM_OUT, None, sizing.cl + caps["out"])
 
     # Sensing capacitor to cmc, which carries the sink gate of this half
-    admittance(CM_OUT, CM_CMC, s * sizing.cc)
-    admittance(CM_CMC, None, s * sink["cgg"])
+    net.capacitance(CM_OUT, CM_CMC, sizing.cc)
+    net.capacitance(CM_CMC, None, sink["cgg"])
+    y = net.y
 
     drive = numpy.zeros((omega.size, CM_NODES), dtype=complex)
     drive[:, CM_LOW] = -sink["gm"]
@@ -852,7 +848,8 @@ def switch_group(name, fingers):
     return Group(name, switch.device, switch.w, switch.l, fingers)
 
 
-def sizing_deck(sizing, corner_name, vdd, kit=gmid.KIT):
+def sizing_deck(sizing, corner_name, vdd, kit=gmid.KIT, resistors=None):
+    """Deck of a sizing; resistors (ohm of s2 and s4) stand in for the switches."""
     process, temp = gmid.corner(corner_name)
     groups, bias = sizing.groups, sizing.bias
     replica = Group("replica", groups["psource"].device, groups["psource"].w, groups["psource"].l,
@@ -890,7 +887,15 @@ def sizing_deck(sizing, corner_name, vdd, kit=gmid.KIT):
         f"vg2    gs2  0  {gate_on_top:.4g}",
         f"vg4    gs4  0  {gate_on_bottom:.4g}",
     ]
-    for side in ("p", "n"):
+    if resistors is not None:
+        # Resistors of the table values stand in for S2 and S4, and the off
+        # switches are left out, for the held-phase transient at 125 C where
+        # the kit's switch devices at zero VDS upset the first time steps.
+        switch_lines = []
+        for side in ("p", "n"):
+            switch_lines += [f"rs2{side}   sum{side}  top{side}  {resistors['s2']:.6g}",
+                             f"rs4{side}   bot{side}  dac{side}  {resistors['s4']:.6g}"]
+    for side in ("p", "n") if resistors is None else ():
         switch_lines += [
             device_line(f"s1{side}", f"top{side}", "0",   "vcmi",       "0", switch_group("s1", sizing.switches["s1"])),
             device_line(f"s2{side}", f"sum{side}", "gs2", f"top{side}", "0", switch_group("s2", sizing.switches["s2"])),
@@ -900,7 +905,8 @@ def sizing_deck(sizing, corner_name, vdd, kit=gmid.KIT):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(BENCHES), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
     return environment.get_template("loop.sp.j2").render(
-        title=f"hand-sized OTA in the integrator {corner_name} vdd={vdd:g}", library=gmid.library(kit),
+        title=f"hand-sized OTA in the integrator {corner_name} vdd={vdd:g}"
+              + ("" if resistors is None else ", switches as resistors"), library=gmid.library(kit),
         process=process, temp=f"{temp:g}", vdd=f"{vdd:g}", iref=f"{sizing.iref:g}", vcmi=f"{sizing.vcmi:g}",
         vcm=f"{sizing.vcm:g}", step_half=STEP / 2, cs=f"{sizing.cs:g}", ci=f"{sizing.ci:g}", cl=f"{sizing.cl:g}",
         cc=f"{sizing.cc:g}", cmc_start=0.7, sink_model=groups["sink"].device, bias=bias_lines, core=core_lines, switches=switch_lines)

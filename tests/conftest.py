@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 MAPS = CASES / "maps"
 SIZING = MAPS / "sizing.toml"
+TABLES = ROOT / "build" / "gmid"
 
 
 @pytest.fixture(scope="session")
@@ -31,3 +32,17 @@ def leaf_dir(tmp_path_factory):
 def kahsettle(*args):
     return subprocess.run([sys.executable, "-m", "kahsettle", *args], cwd=ROOT,
                           capture_output=True, text=True, timeout=300)
+
+
+@pytest.fixture(scope="session")
+def tables():
+    """The table set that make tables builds before the tests."""
+    from kahsettle import gmid
+
+    names = [f"{gmid.table_name(name, corner_name, w)}.npz" for name, w in gmid.TABLE_SET
+             for corner_name in gmid.CORNERS]
+    names += [f"switch_{corner_name}.npz" for corner_name in gmid.CORNERS]
+    missing = [name for name in names if not (TABLES / name).is_file()]
+    if missing:
+        pytest.fail(f"{TABLES} lacks {', '.join(missing)}; run make tables first")
+    return TABLES

@@ -12,11 +12,10 @@ import subprocess
 import numpy
 import pytest
 
-from conftest import ROOT, kahsettle
+from conftest import ROOT, TABLES, kahsettle
 from kahsettle import gmid
 from kahsettle.__main__ import main
 
-TABLES = ROOT / "build" / "gmid"
 WIDTHS = dict(gmid.TABLE_SET)
 
 # Between grid points on every axis, one point per device
@@ -58,13 +57,8 @@ PRINTED = {"id": ("id_ua", 1e-6), "gm": ("gm_us", 1e-6), "gds": ("gds_us", 1e-6)
 # ==============================================================================
 
 @pytest.fixture(scope="module", autouse=True)
-def built():
-    names = [f"{gmid.table_name(name, corner_name, w)}.npz" for name, w in gmid.TABLE_SET
-             for corner_name in gmid.CORNERS]
-    names += [f"switch_{corner_name}.npz" for corner_name in gmid.CORNERS]
-    missing = [name for name in names if not (TABLES / name).is_file()]
-    if missing:
-        pytest.fail(f"{TABLES} lacks {', '.join(missing)}; run make tables first")
+def built(tables):
+    return tables
 
 
 @functools.cache

@@ -13,11 +13,10 @@ import tomllib
 import numpy
 import pytest
 
-from conftest import CASES, ROOT, kahsettle
+from conftest import CASES, ROOT, TABLES, kahsettle
 from kahsettle import gmid, ota, settling
 from kahsettle.__main__ import main
 
-TABLES    = ROOT / "build" / "gmid"
 DESIGN    = ROOT / "design" / "ota.toml"
 OTA_CASES = CASES / "ota"
 
@@ -45,17 +44,6 @@ HOT_STEP_MISS = ("kahsettle:miss:sizing-step-125c the held-phase transient of be
 # Tables, model and ngspice
 # ==============================================================================
 
-@pytest.fixture(scope="module")
-def tables():
-    names = [f"{gmid.table_name(name, corner_name, w)}.npz" for name, w in gmid.TABLE_SET
-             for corner_name in gmid.CORNERS]
-    names += [f"switch_{corner_name}.npz" for corner_name in gmid.CORNERS]
-    missing = [name for name in names if not (TABLES / name).is_file()]
-    if missing:
-        pytest.fail(f"{TABLES} lacks {', '.join(missing)}; run make tables first")
-    return TABLES
-
-
 @functools.cache
 def predicted(path, corner_name, vdd):
     return ota.predict(ota.read(path), corner_name, vdd, TABLES)
@@ -68,15 +56,21 @@ def spice(tables, tmp_path_factory):
         pytest.fail("ngspice is not installed")
     runs = {}
 
-    def run(corner_name):
-        if corner_name not in runs:
+    def run(corner_name, resistors=False):
+        key = (corner_name, resistors)
+        if key not in runs:
             run_dir = tmp_path_factory.mktemp(f"sizing_{corner_name}")
-            (run_dir / "loop.sp").write_text(ota.sizing_deck(ota.read(DESIGN), corner_name, SIMULATED[corner_name]))
+            stand_in = None
+            if resistors:
+                figures = predicted(DESIGN, corner_name, SIMULATED[corner_name])["figures"]
+                stand_in = {"s2": figures["r_s2_ohm"], "s4": figures["r_s4_ohm"]}
+            deck = ota.sizing_deck(ota.read(DESIGN), corner_name, SIMULATED[corner_name], resistors=stand_in)
+            (run_dir / "loop.sp").write_text(deck)
             result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=run_dir, capture_output=True, text=True,
                                     stdin=subprocess.DEVNULL, env={**os.environ, "OMP_NUM_THREADS": "1"})
             (run_dir / "loop.log").write_text(result.stdout + result.stderr)
-            runs[corner_name] = (result.returncode, result.stdout + result.stderr, run_dir / "loop.log")
-        return runs[corner_name]
+            runs[key] = (result.returncode, result.stdout + result.stderr, run_dir / "loop.log")
+        return runs[key]
 
     return run
 
@@ -157,6 +151,19 @@ def test_time_constant_matches_ngspice(spice, corner_name):
     # The differential DAC step of the deck moves the output by Cs/CI of it
     sizing = ota.read(DESIGN)
     assert abs(measured["change_mv"]) == pytest.approx(1e3 * ota.STEP * sizing.cs / sizing.ci, rel=0.05)
+    assert abs(relative(model["tau_ns"], measured["tau_ns"])) < RATE_TOLERANCE, \
+        f"tau: model {model['tau_ns']:.4g} ns, ngspice {measured['tau_ns']:.4g} ns"
+
+
+# Stand-in for the case above: S2 and S4 as resistors of the table values and
+# the off switches left out, which the transient at 125 C runs cleanly.
+def test_time_constant_with_resistor_switches(spice):
+    measured = spice_figures(spice("ss_125c", resistors=True))
+    model = predicted(DESIGN, "ss_125c", SIMULATED["ss_125c"])["figures"]
+    show("ss_125c", model, measured)
+
+    assert measured["disturbance_mv"] < DISTURBANCE_LIMIT_MV, \
+        f"the step run without a step moved Vod by {measured['disturbance_mv']:.3g} mV"
     assert abs(relative(model["tau_ns"], measured["tau_ns"])) < RATE_TOLERANCE, \
         f"tau: model {model['tau_ns']:.4g} ns, ngspice {measured['tau_ns']:.4g} ns"
 

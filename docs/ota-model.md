@@ -160,25 +160,41 @@ comparison.
 | gain_db | 66.64 | 66.72 | 64.68 | 64.70 | 3 dB |
 | ugf_mhz | 145.3 | 136.4 | 122.7 | 115.3 | 30 % |
 | pm_deg | 79.9 | 78.4 | 80.8 | 79.3 | none |
-| tau_ns | 1.006 | 0.841 | 1.193 | not measured | 30 % |
+| tau_ns | 1.006 | 0.841 | 1.193 | 0.970 with resistors for the switches | 30 % |
 | idd_ma | 0.4411 | 0.4430 | 0.4505 | 0.4517 | 5 % |
 | cm_loop_db | 48.33 | 48.53 | 46.30 | 46.47 | 3 dB |
 
 The operating points agree to a few millivolts at tt (tail 476 mV, folding
 node 1.542 V, sink drain 184 mV, cmc 0.699 V in both). The model reads the
-crossover about 6 % high at both corners. tau is the time constant Ceq/gm of
+crossover about 6 % high at both corners. About 1 % of that is the gate
+capacitance of S2 (about 2 fF per finger on each side), which the deck's
+DC-held gate puts on the summing node and the top plate, and which the model
+leaves out, because a bootstrapped gate follows its source in p2 (DR21). A
+trial run of the model with that capacitance added gave 143.6 MHz at tt in
+place of 145.3 MHz. The rest was not traced. tau is the time constant Ceq/gm of
 the settling model, and the transient at tt settles 16 % faster than that,
 because the feedforward through CI speeds the first part of the step.
 
-At ss, 1.62 V, 125 C the run without a step moves Vod by hundreds of
-millivolts from its first time steps (607 mV in the last run), which the
-difference of the two runs does not cancel, so its tau is not a measurement. The disturbance comes with the
-servo inductors and with the switches at zero VDS, as in DR20. In a trial run
-with S1 and S3 taken out, the step of the summing nodes at the first time
-step fell from 75 mV to 4.5 mV. The case is listed in
-signoff/pending as kahsettle:miss:sizing-step-125c, and the step bench of the
-next release, with the servo opened at the start of the transient, is where
-tau at that corner will be measured.
+At ss, 1.62 V, 125 C the held-phase transient of the deck is not a
+measurement. The run without a step moves Vod by hundreds of millivolts from
+its first time steps (607 mV in the last run), and the difference of the two
+runs does not cancel it. Trial runs of the same deck traced the disturbance
+to the kit's switch devices, which sit at zero VDS in the held phase (compare
+DR20):
+
+- with S2 and S4 as resistors of their table values and S1 and S3 left out,
+  the run without a step moved Vod by less than 1 nV and tau read 0.970 ns;
+- with S2 and S4 as resistors and S1 and S3 kept, Vod moved by 0.79 mV and tau
+  read 0.64 ns;
+- with the devices of S2 and S4 kept and S1 and S3 left out, a 10 mV step read
+  as a 126 mV change.
+
+The first of these stands in for the tau at that corner
+(`ota.sizing_deck(..., resistors=...)`, tests/test_ota.py
+`test_time_constant_with_resistor_switches`), and the run with the switch
+devices is listed in signoff/pending as kahsettle:miss:sizing-step-125c. The
+step bench of the next release must show a clean transient with the real
+switches before it can measure the settle row at 125 C.
 
 ## 5 Coverage
 
