@@ -2,6 +2,10 @@
 # Makefile   cells, tables, studies, model, tests and sign-off
 # ------------------------------------------------------------------------------
 
+# One thread per process, so runs side by side spin no idle BLAS threads
+export OPENBLAS_NUM_THREADS = 1
+export OMP_NUM_THREADS      = 1
+
 PYTHON    ?= python3
 SIGNOFF   ?= signoff
 KAHSETTLE  = $(PYTHON) -m kahsettle

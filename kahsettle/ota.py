@@ -10,6 +10,7 @@ from pathlib import Path
 
 import jinja2
 import numpy
+from scipy.linalg import expm
 
 from . import gmid, settling, switch_tables
 
@@ -46,6 +47,11 @@ SUPPLIES = (1.62, 1.8)
 
 BISECTIONS = 48
 GATE_STEP = 0.002
+
+# Small-signal DAC step of the half circuit
+STEP_RESOLUTION = 0.1e-9
+STEP_POINTS     = 200
+STEP_FINAL      = 1e-6
 
 # Output-branch groups are per side, tail groups are shared by both sides
 GROUPS = ("pair", "tail", "tail_cascode", "psource", "pcascode", "ncascode", "sink")
@@ -491,6 +497,57 @@ def half_circuit(solution, sizing, switch, omega):
     return net.y
 
 
+def step_system(solution, sizing, switch):
+    """State matrix of the half circuit with a unit DAC step appended."""
+    conductance = half_circuit(solution, sizing, switch, numpy.array([0.0]))[0].real
+    capacitance = half_circuit(solution, sizing, switch, numpy.array([1.0]))[0].imag
+    drive = numpy.zeros(conductance.shape[0])
+    drive[BOTTOM] = 1 / switch["r_s4"]
+
+    # The summing node has no DC path, so the state matrix is singular and the
+    # response comes from the exponential of the matrix with the drive appended.
+    size = conductance.shape[0]
+    system = numpy.zeros((size + 1, size + 1))
+    system[:size, :size] = -numpy.linalg.solve(capacitance, conductance)
+    system[:size, size] = numpy.linalg.solve(capacitance, drive)
+    start = numpy.zeros(size + 1)
+    start[size] = 1
+    final = (expm(system * STEP_FINAL) @ start)[OUT]
+
+    def response(time):
+        return (expm(system * time) @ start)[OUT] / final
+
+    return system, start, final, response
+
+
+def step_figures(solution, sizing, switch):
+    """Time constant from the 1/e and e^-3 points, and the error at the read."""
+    system, start, final, response = step_system(solution, sizing, switch)
+    advance = expm(system * STEP_RESOLUTION)
+    times = STEP_RESOLUTION * numpy.arange(STEP_POINTS + 1)
+    coarse = numpy.empty(times.size)
+    state = start
+    for index in range(times.size):
+        coarse[index] = state[OUT] / final
+        state = advance @ state
+
+    def first(level):
+        above = numpy.flatnonzero(coarse >= level)
+        if not above.size:
+            raise OtaError(f"the DAC step never reaches {level:.3f} of its final value in the step window")
+        low, high = times[max(above[0] - 1, 0)], times[above[0]]
+        for _ in range(BISECTIONS):
+            middle = (low + high) / 2
+            low, high = (low, middle) if response(middle) >= level else (middle, high)
+        return (low + high) / 2
+
+    read = 1 / (2 * sizing.fs)
+    if read > times[-1]:
+        raise OtaError(f"the integration phase of {read * 1e9:g} ns outlasts the step window")
+    tau = (first(1 - math.exp(-3)) - first(1 - math.exp(-1))) / 2
+    return tau, abs(1 - response(read))
+
+
 def two_port(y):
     """Loop gain T = -y12 (y21 - y12) / (y11 y22 - y12^2) from two injections."""
     injections = numpy.zeros((y.shape[0], y.shape[1], 2), dtype=complex)
@@ -732,13 +789,14 @@ def predict(sizing, corner_name, vdd, tables_dir="build/gmid", kit=gmid.KIT):
     veff_rise = settling.effective_overdrive(rise_current, pair["gm"])
     veff_fall = settling.effective_overdrive(fall_current, pair["gm"])
 
+    # The linear error of the half circuit at the end of the phase sets the
+    # GB_norm that the settling model's equations take, which counts the
+    # folding node, the switches and the feedforward through CI.
     vnorm = sizing.cs / sizing.ci * sizing.vstep / 2
-    if ugf is None:
-        dynamic = 1.0
-    else:
-        gb_norm = ugf / sizing.fs
-        dynamic = (settling.settling_error(gb_norm, vnorm, veff_rise)
-                   + settling.settling_error(gb_norm, vnorm, veff_fall)) / 2
+    tau_step, linear = step_figures(solution, sizing, switch)
+    gb_norm = -math.log(max(linear, 1e-300)) / math.pi
+    dynamic = (settling.settling_error(gb_norm, vnorm, veff_rise)
+               + settling.settling_error(gb_norm, vnorm, veff_fall)) / 2
     _, scale = settling.finite_gain(gain, sizing.cs / sizing.ci, beta)
     settle = dynamic + (1 - float(scale))
 
@@ -772,6 +830,8 @@ def predict(sizing, corner_name, vdd, tables_dir="build/gmid", kit=gmid.KIT):
         "beta":             beta,
         "ceq_pf":           ceq * 1e12,
         "tau_ns":           tau * 1e9,
+        "tau_step_ns":      tau_step * 1e9,
+        "gb_norm":          gb_norm,
         "sr_rise_vus":      sr_rise * 1e-6,
         "sr_fall_vus":      sr_fall * 1e-6,
         "veff_mv":          min(veff_rise, veff_fall) * 1e3,

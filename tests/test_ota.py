@@ -168,6 +168,22 @@ def test_time_constant_with_resistor_switches(spice):
         f"tau: model {model['tau_ns']:.4g} ns, ngspice {measured['tau_ns']:.4g} ns"
 
 
+# The step response of the model's half circuit is measured as the deck
+# measures its transient, so it must agree far closer than Ceq/gm does.
+STEP_TOLERANCE = 0.10
+
+
+@pytest.mark.parametrize("corner_name, resistors", [("tt_27c", False), ("ss_125c", True)],
+                         ids=["tt_27c", "ss_125c-resistors"])
+def test_step_time_constant_matches_ngspice(spice, corner_name, resistors):
+    measured = spice_figures(spice(corner_name, resistors=resistors))
+    model = predicted(DESIGN, corner_name, SIMULATED[corner_name])["figures"]
+    print(f"{corner_name:8s} tau_step_ns model {model['tau_step_ns']:9.4f}  ngspice {measured['tau_ns']:9.4f}")
+    assert measured["disturbance_mv"] < DISTURBANCE_LIMIT_MV
+    assert abs(relative(model["tau_step_ns"], measured["tau_ns"])) < STEP_TOLERANCE, \
+        f"tau_step: model {model['tau_step_ns']:.4g} ns, ngspice {measured['tau_ns']:.4g} ns"
+
+
 @pytest.mark.parametrize("line", ["", "tau_ns = nan", "tau_ns = failed"], ids=["missing", "nan", "text"])
 def test_spice_figures_fail_on_bad_line(line):
     text = "\n".join(f"{name} = 1.0" for name in SPICE_FIGURES if name != "tau_ns") + f"\n{line}\n"
@@ -352,7 +368,12 @@ def test_settle_by_hand(cold):
     veff_fall = 2 * min(tail / 2, branch) / gm
     assert branch < tail / 2
     vnorm = sizing.cs / sizing.ci * sizing.vstep / 2
-    gb_norm = figures["ugf_mhz"] * 1e6 / sizing.fs
+    gb_norm = figures["gb_norm"]
+
+    # A single pole at the loop crossover settles more slowly than the half
+    # circuit, whose CI feedforward and second poles speed the step up.
+    single_pole = figures["ugf_mhz"] * 1e6 / sizing.fs
+    assert single_pole < gb_norm < 2 * single_pole
 
     dynamic = (settling.settling_error(gb_norm, vnorm, veff_rise)
                + settling.settling_error(gb_norm, vnorm, veff_fall)) / 2

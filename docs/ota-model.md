@@ -48,8 +48,14 @@ The model works in four steps, all at the corner's table:
    its feedback factor, closed-loop load and time constant Ceq/gm. The slew
    rate of each output edge is the edge current over beta Ceq, where the
    rising side gets half the tail current and the falling side the smaller of
-   that and the folding-branch current. settle_pct is the mean of the two
-   edges' errors at GB_norm = ugf/fs for the 0.2 V step, plus the static
+   that and the folding-branch current. The small-signal response of the same
+   half circuit to a DAC step is solved in time through the exponential of
+   its state matrix. tau_step_ns is read from it at the 1/e and e^-3 points,
+   as the sizing deck reads its transient, and its error at the end of the
+   10 ns phase gives gb_norm = -ln(error)/pi. That GB_norm counts the folding
+   node, the switches and the feedforward through CI, which a single pole at
+   the crossover leaves out. settle_pct is the mean of the two edges' errors of
+   the settling model at that GB_norm for the 0.2 V step, plus the static
    error of the finite gain.
 
 The swing is found by the row's own rule. The differential output is stepped
@@ -102,10 +108,12 @@ same day. Every device is saturated at these six points.
 | pm_deg | 79.9 | 80.8 | 78.9 | 79.3 | 81.2 | 80.7 |
 | beta | 0.475 | 0.475 | 0.474 | 0.476 | 0.477 | 0.475 |
 | tau_ns | 1.006 | 1.193 | 0.921 | 0.897 | 1.142 | 1.188 |
+| tau_step_ns | 0.803 | 0.987 | 0.700 | 0.704 | 0.967 | 0.977 |
+| gb_norm | 3.78 | 3.03 | 4.43 | 4.36 | 3.10 | 3.06 |
 | sr_rise_vus | 120.2 | 122.2 | 115.9 | 117.0 | 123.7 | 122.7 |
 | sr_fall_vus | 81.6 | 83.4 | 70.0 | 71.4 | 85.9 | 87.2 |
 | veff_mv | 78.0 | 94.5 | 61.1 | 60.9 | 93.5 | 98.4 |
-| settle_pct | 0.115 | 0.179 | 0.102 | 0.109 | 0.175 | 0.165 |
+| settle_pct | 0.099 | 0.132 | 0.092 | 0.101 | 0.141 | 0.121 |
 | swing_vpp | 1.744 | 1.259 | 1.738 | 1.756 | 1.286 | 1.489 |
 | icmr_low_v | 1.171 | 1.239 | 1.160 | 1.115 | 1.183 | 1.245 |
 | cm_loop_db | 48.3 | 46.3 | 47.7 | 48.2 | 47.1 | 46.8 |
@@ -146,7 +154,7 @@ The sizing deck is rendered from design/ota.toml by `ota.sizing_deck` and run
 with ngspice-45. It holds the whole OTA with its bias network from the 10 uA
 reference, Cs, CI, CL and Cc as bench capacitors, S2 and S4 as real
 bootstrapped devices with their gates held at DC, S1 and S3 off, the DC
-servos of the ac bench (architecture, section 4) and the two injections of
+servos of the ac bench (kahsettle architecture, section 4) and the two injections of
 the two-port loop gain. tau is read from a held-phase transient of a 10 mV
 DAC step, as the difference of a run with the step and one without. The last
 run opens the join of the sink gates and the sensing node and drives the
@@ -161,19 +169,24 @@ comparison.
 | ugf_mhz | 145.3 | 136.4 | 122.7 | 115.3 | 30 % |
 | pm_deg | 79.9 | 78.4 | 80.8 | 79.3 | none |
 | tau_ns | 1.006 | 0.841 | 1.193 | 0.970 with resistors for the switches | 30 % |
+| tau_step_ns | 0.803 | 0.841 | 0.987 | 0.970 with resistors for the switches | 10 % |
 | idd_ma | 0.4411 | 0.4430 | 0.4505 | 0.4517 | 5 % |
 | cm_loop_db | 48.33 | 48.53 | 46.30 | 46.47 | 3 dB |
 
 The operating points agree to a few millivolts at tt (tail 476 mV, folding
 node 1.542 V, sink drain 184 mV, cmc 0.699 V in both). The model reads the
-crossover about 6 % high at both corners. About 1 % of that is the gate
+crossover about 6 % high at both corners, while its step response settles
+within 5 % of the deck's transient. About 1 % of the crossover difference is the gate
 capacitance of S2 (about 2 fF per finger on each side), which the deck's
 DC-held gate puts on the summing node and the top plate, and which the model
 leaves out, because a bootstrapped gate follows its source in p2 (DR21). A
 trial run of the model with that capacitance added gave 143.6 MHz at tt in
 place of 145.3 MHz. The rest was not traced. tau is the time constant Ceq/gm of
-the settling model, and the transient at tt settles 16 % faster than that,
-because the feedforward through CI speeds the first part of the step.
+the settling model, and the transient at tt settles 16 % faster than that.
+The step response of the half circuit, which counts the folding node, the
+switches and the feedforward through CI, reads 0.803 ns, 4.5 % below the
+transient, and 0.987 ns at ss, 1.62 V, 125 C, 1.7 % above the stand-in
+below.
 
 At ss, 1.62 V, 125 C the held-phase transient of the deck is not a
 measurement. The run without a step moves Vod by hundreds of millivolts from
