@@ -132,7 +132,8 @@ def lookup(args):
     if args.gm_id is not None:
         rows = [("vgs_mv", result["vgs"] * 1e3), *rows,
                 ("id_per_um_ua", result["id_per_um"] * 1e6), ("gain", result["gain"]),
-                ("ft_ghz", result["ft"] / 1e9), ("cgg_per_um_ff", result["cgg_per_um"] * 1e15)]
+                ("ft_ghz", result["ft"] / 1e9), ("cgg_total_ff", result["cgg_total"] * 1e15),
+                ("cgg_per_um_ff", result["cgg_per_um"] * 1e15)]
     width = max(len(name) for name, _ in rows)
     for name, value in rows:
         print(f"{name:<{width}} = {value:.6g}")

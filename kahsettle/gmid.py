@@ -232,10 +232,34 @@ def device_deck(device_name, corner_name, w, kit=KIT, raw="table.raw"):
             units.append({"name": unit_name(l_index, vsb_index), "l": l, "source": f"{part.sign * vsb:g}"})
     names = [vector(unit["name"], part.model, quantity) for unit in units for quantity in QUANTITIES]
     saves = [" ".join(names[index:index + 12]) for index in range(0, len(names), 12)]
+    overlap_units = [unit_name(l_index, 0) for l_index in range(len(part.lengths))]
     return templates().get_template("device.sp.j2").render(
         title=f"gm/ID table {part.name} {corner_name} w={w:g}", library=library(kit), process=process,
         temp=f"{temp:g}", sign=part.sign, model=part.model, w=f"{w:g}", ad=f"{DIFFUSION_UM * w:.4g}",
-        pd=f"{2 * (w + DIFFUSION_UM):.4g}", units=units, saves=saves, vgs=VGS, vds=VDS, raw=raw)
+        pd=f"{2 * (w + DIFFUSION_UM):.4g}", units=units, saves=saves, vgs=VGS, vds=VDS, raw=raw,
+        overlap_units=overlap_units)
+
+
+OVERLAPS = ("cgso", "cgdo", "cgbo")
+
+
+def read_overlaps(log, count):
+    """Overlap parameters (F/m) of each length's bin, in the order printed."""
+    text = Path(log).read_text()
+    blocks = re.split(r"^\s*model\s+\S+", text, flags=re.M)[1:]
+    values = {name: [] for name in OVERLAPS}
+    for block in blocks:
+        for name in OVERLAPS:
+            match = re.search(rf"^\s*{name}\s+(\S+)\s*$", block, re.M)
+            if match:
+                try:
+                    values[name].append(float(match[1]))
+                except ValueError:
+                    raise GmidError(f"{log} prints {name} = {match[1]!r}, which is not a number") from None
+    for name in OVERLAPS:
+        if len(values[name]) != count or not all(math.isfinite(value) and value >= 0 for value in values[name]):
+            raise GmidError(f"{log} prints {len(values[name])} values of {name} where {count} were expected")
+    return {name: numpy.array(values[name]) for name in OVERLAPS}
 
 
 def build(device_name, corner_name, w, out_dir, kit=KIT, run_root=None):
@@ -251,8 +275,9 @@ def build(device_name, corner_name, w, out_dir, kit=KIT, run_root=None):
     if run_dir.exists():
         shutil.rmtree(run_dir)
     text = device_deck(part.name, corner_name, w, kit)
-    run_deck(text, run_dir, name)
+    log = run_deck(text, run_dir, name)
     raw = read_raw(run_dir / "table.raw")
+    overlaps = read_overlaps(log, len(part.lengths))
 
     vgs, vds = VGS.values, VDS.values
     shape = (len(part.lengths), len(VSB), len(vds), len(vgs))
@@ -277,6 +302,7 @@ def build(device_name, corner_name, w, out_dir, kit=KIT, run_root=None):
     with tempfile.NamedTemporaryFile(dir=out_dir, prefix=".stage-", suffix=".npz", delete=False) as stage:
         numpy.savez_compressed(stage, l=numpy.array(part.lengths), vsb=numpy.array(VSB), vds=vds, vgs=vgs,
                                **{quantity: arrays[quantity].astype(numpy.float32) for quantity in QUANTITIES},
+                               **overlaps,
                                **{f"meta_{key}": numpy.array(value) for key, value in metadata.items()})
     os.chmod(stage.name, 0o644)
     os.replace(stage.name, path)
@@ -317,6 +343,7 @@ class Table:
         self.vds = arrays["vds"]
         self.vgs = arrays["vgs"]
         self.arrays = {quantity: arrays[quantity] for quantity in QUANTITIES}
+        self.overlaps = {name: arrays[name] for name in OVERLAPS}
         self.interpolators = {}
 
     @classmethod
@@ -329,8 +356,8 @@ class Table:
                 contents = {key: data[key] for key in data.files}
         except Exception as error:
             raise GmidError(f"{path} is not a readable table ({type(error).__name__})") from None
-        missing = [key for key in ("l", "vsb", "vds", "vgs", *QUANTITIES, *(f"meta_{key}" for key in META))
-                   if key not in contents]
+        missing = [key for key in ("l", "vsb", "vds", "vgs", *QUANTITIES, *OVERLAPS,
+                                   *(f"meta_{key}" for key in META)) if key not in contents]
         if missing:
             raise GmidError(f"{path} lacks {', '.join(missing)}")
         metadata = {key: str(contents[f"meta_{key}"]) for key in META}
@@ -345,6 +372,11 @@ class Table:
             if values.shape != shape or not numpy.all(numpy.isfinite(values)):
                 raise GmidError(f"{path} has a garbled {quantity} array")
             arrays[quantity] = values
+        for name in OVERLAPS:
+            values = contents[name].astype(float)
+            if values.shape != shape[:1] or not numpy.all(numpy.isfinite(values)) or numpy.any(values < 0):
+                raise GmidError(f"{path} has a garbled {name} array")
+            arrays[name] = values
         try:
             float(metadata["w"])
         except ValueError:
@@ -464,15 +496,29 @@ class Table:
             bias = float(vgs[last] + (high - gm_id) / (high - low) * (vgs[last + 1] - vgs[last]))
         return self.figures(l, bias, vds, vsb)
 
+    def overlap(self, l):
+        """Overlap capacitances of one finger (F) at the gate's source, drain and bulk edges."""
+        l_index = self.length_index(l)
+        return {"cgs": self.overlaps["cgso"][l_index] * self.w * 1e-6,
+                "cgd": self.overlaps["cgdo"][l_index] * self.w * 1e-6,
+                "cgb": self.overlaps["cgbo"][l_index] * float(self.l[l_index]) * 1e-6}
+
+    def gate_total(self, l, cgg):
+        return cgg + sum(self.overlap(l).values())
+
+    # fT and the capacitance per width count the overlaps, which the
+    # operating-point cgg leaves out.
     def figures(self, l, vgs, vds, vsb):
         point = {key: float(value) for key, value in self.at(l, vgs, vds, vsb).items()}
+        total = self.gate_total(l, point["cgg"])
         return {
             "vgs":        float(vgs),
             "gm_id":      point["gm"] / point["id"],
             "id_per_um":  point["id"] / self.w,
             "gain":       point["gm"] / point["gds"],
-            "ft":         point["gm"] / (2 * math.pi * point["cgg"]),
-            "cgg_per_um": point["cgg"] / self.w,
+            "ft":         point["gm"] / (2 * math.pi * total),
+            "cgg_total":  total,
+            "cgg_per_um": total / self.w,
             **point,
         }
 
@@ -626,7 +672,7 @@ def plot_curves(table, l):
     keep = density > DENSITY_FLOOR
     gm_id = (point["gm"] / point["id"])[keep]
     return {"density": (density[keep], gm_id),
-            "ft":      (gm_id, (point["gm"] / (2 * math.pi * point["cgg"]))[keep] / 1e9),
+            "ft":      (gm_id, (point["gm"] / (2 * math.pi * table.gate_total(l, point["cgg"])))[keep] / 1e9),
             "gain":    (gm_id, (point["gm"] / point["gds"])[keep])}
 
 

@@ -50,6 +50,10 @@ GATE_STEP = 0.002
 
 # Small-signal DAC step of the half circuit
 STEP_RESOLUTION = 0.1e-9
+
+# The benches read the output 0.1 ns before p2 falls, which is 0.2 ns before
+# the falling edge of p2d that ends the 10 ns phase.
+READ_EARLY      = 0.3e-9
 STEP_POINTS     = 200
 STEP_FINAL      = 1e-6
 
@@ -255,7 +259,10 @@ class Point:
 def operating_point(corner, group, vgs, vds, vsb):
     table = corner.table(group)
     values = table.at(group.l, clip(vgs, table.vgs), clip(vds, table.vds), clip(vsb, table.vsb))
-    return Point(group, float(vgs), float(vds), float(vsb), {key: float(value) for key, value in values.items()})
+    values = {key: float(value) for key, value in values.items()}
+    overlap = table.overlap(group.l)
+    values.update(ovs=overlap["cgs"], ovd=overlap["cgd"], ovb=overlap["cgb"])
+    return Point(group, float(vgs), float(vds), float(vsb), values)
 
 
 def clip(value, axis):
@@ -404,14 +411,21 @@ def switch_figures(corner, sizing):
     s1 = float(table.boot_resistance(vdd, sizing.vcmi, fingers["s1"], boost))
     top = table.junction("boot", vdd, sizing.vcmi)
     bottom = table.junction("boot", vdd, sizing.vcm)
+
+    # The off switches hold their gates at vss, so their drain overlap loads
+    # the plate; the on switches' gates follow their sources in p2.
+    boot = switch_tables.SWITCHES["boot"]
+    gate_table = corner.tables.get((boot.device, boot.w)) or next(
+        table for (name, _), table in corner.tables.items() if name == boot.device)
+    overlap = gate_table.overlaps["cgdo"][gate_table.length_index(boot.l)] * boot.w * 1e-6
     return {
         "r_s2": s2, "r_s4": s4, "r_s2s4_worst": s2 + float(s4_levels.max()),
         "r_s1s3_worst": s1 + float(s3_levels.max()),
         # S2 is on, so both of its terminals load the loop; S1 is off with one
         # terminal on the Cs top plate.
         "c_sum": fingers["s2"] * top["drain"],
-        "c_top": fingers["s2"] * top["source"] + fingers["s1"] * top["drain"],
-        "c_bottom": (fingers["s3"] + fingers["s4"]) * bottom["drain"],
+        "c_top": fingers["s2"] * top["source"] + fingers["s1"] * (top["drain"] + overlap),
+        "c_bottom": (fingers["s3"] + fingers["s4"]) * bottom["drain"] + fingers["s3"] * overlap,
     }
 
 
@@ -423,18 +437,22 @@ SUM, TOP, BOTTOM, FOLD, OUT, LOW = range(6)
 
 
 def capacitances(solution, sizing, switch):
+    """Node capacitances of the half circuit, overlaps included."""
     points = solution.points
     pair, source, pcascode = points["pair"], points["psource"], points["pcascode"]
     ncascode, sink = points["ncascode"], points["sink"]
     return {
-        "sum":    pair["cgg"] - pair["cgd"] + switch["c_sum"],
-        "gd":     pair["cgd"],
+        "sum":    pair["cgg"] - pair["cgd"] + pair["ovs"] + pair["ovb"] + switch["c_sum"],
+        "gd":     pair["cgd"] + pair["ovd"],
         "top":    switch["c_top"],
         "bottom": switch["c_bottom"],
-        "fold":   pair["cdd"] + pair["capbd"] + source["cdd"] + source["capbd"] + pcascode["cgs"]
-                  + pcascode["capbs"],
-        "out":    pcascode["cdd"] + pcascode["capbd"] + ncascode["cdd"] + ncascode["capbd"],
-        "low":    ncascode["cgs"] + ncascode["capbs"] + sink["cdd"] + sink["capbd"],
+        "fold":   pair["cdd"] + pair["capbd"] + source["cdd"] + source["capbd"] + source["ovd"]
+                  + pcascode["cgs"] + pcascode["capbs"] + pcascode["ovs"],
+        "out":    pcascode["cdd"] + pcascode["capbd"] + pcascode["ovd"] + ncascode["cdd"] + ncascode["capbd"]
+                  + ncascode["ovd"],
+        "low":    ncascode["cgs"] + ncascode["capbs"] + ncascode["ovs"] + sink["cdd"] + sink["capbd"]
+                  + sink["ovd"],
+        "gate":   sink["cgg"] + sink["ovs"] + sink["ovd"] + sink["ovb"],
     }
 
 
@@ -541,21 +559,21 @@ def step_figures(solution, sizing, switch):
             low, high = (low, middle) if response(middle) >= level else (middle, high)
         return (low + high) / 2
 
-    read = 1 / (2 * sizing.fs)
+    read = 1 / (2 * sizing.fs) - READ_EARLY
     if read > times[-1]:
         raise OtaError(f"the integration phase of {read * 1e9:g} ns outlasts the step window")
     tau = (first(1 - math.exp(-3)) - first(1 - math.exp(-1))) / 2
     return tau, abs(1 - response(read))
 
 
-def two_port(y):
+def two_port(y, first=SUM, second=OUT):
     """Loop gain T = -y12 (y21 - y12) / (y11 y22 - y12^2) from two injections."""
     injections = numpy.zeros((y.shape[0], y.shape[1], 2), dtype=complex)
-    injections[:, SUM, 0] = 1
-    injections[:, OUT, 1] = 1
+    injections[:, first, 0] = 1
+    injections[:, second, 1] = 1
     voltages = numpy.linalg.solve(y, injections)
-    z11, z21 = voltages[:, SUM, 0], voltages[:, OUT, 0]
-    z12, z22 = voltages[:, SUM, 1], voltages[:, OUT, 1]
+    z11, z21 = voltages[:, first, 0], voltages[:, second, 0]
+    z12, z22 = voltages[:, first, 1], voltages[:, second, 1]
     det = z11 * z22 - z12 * z21
     y11, y12, y21, y22 = z22 / det, -z12 / det, -z21 / det, z11 / det
     loop = -y12 * (y21 - y12) / (y11 * y22 - y12 * y12)
@@ -584,7 +602,7 @@ CM_NODES = 9
 
 
 def cm_loop(solution, sizing, switch, frequencies):
-    """CMFB loop gain of one half, broken at the sink gate."""
+    """CMFB loop gain of one half, from injections at cmc and at the output."""
     points = solution.points
     pair, source, pcascode = points["pair"], points["psource"], points["pcascode"]
     ncascode, sink = points["ncascode"], points["sink"]
@@ -597,7 +615,7 @@ def cm_loop(solution, sizing, switch, frequencies):
     net.admittance(CM_BOTTOM, None, 1 / switch["r_s4"])
     net.capacitance(CM_TOP, CM_BOTTOM, sizing.cs)
     net.capacitance(CM_SUM, CM_OUT, sizing.ci)
-    net.capacitance(CM_SUM, CM_TAIL, pair["cgg"] - pair["cgd"])
+    net.capacitance(CM_SUM, CM_TAIL, pair["cgg"] - pair["cgd"] + pair["ovs"])
     net.capacitance(CM_SUM, None, switch["c_sum"])
     net.capacitance(CM_SUM, CM_FOLD, caps["gd"])
     net.capacitance(CM_TOP, None, caps["top"])
@@ -612,9 +630,10 @@ def cm_loop(solution, sizing, switch, frequencies):
     # Each half sees half of the tail devices
     net.transconductance(CM_MIDDLE, CM_TAIL, CM_MIDDLE, -(tail_cascode["gm"] + tail_cascode["gmbs"]) / 2)
     net.admittance(CM_TAIL, CM_MIDDLE, tail_cascode["gds"] / 2)
-    net.capacitance(CM_TAIL, None, (tail_cascode["cdd"] + tail_cascode["capbd"]) / 2)
+    net.capacitance(CM_TAIL, None, (tail_cascode["cdd"] + tail_cascode["capbd"] + tail_cascode["ovd"]) / 2)
     net.admittance(CM_MIDDLE, None, tail["gds"] / 2)
-    net.capacitance(CM_MIDDLE, None, (tail["cdd"] + tail["capbd"] + tail_cascode["cgs"] + tail_cascode["capbs"]) / 2)
+    net.capacitance(CM_MIDDLE, None, (tail["cdd"] + tail["capbd"] + tail["ovd"] + tail_cascode["cgs"]
+                                      + tail_cascode["capbs"] + tail_cascode["ovs"]) / 2)
 
     net.admittance(CM_FOLD, None, source["gds"])
     net.capacitance(CM_FOLD, None, caps["fold"])
@@ -626,15 +645,12 @@ def cm_loop(solution, sizing, switch, frequencies):
     net.capacitance(CM_LOW, None, caps["low"])
     net.capacitance(CM_OUT, None, sizing.cl + caps["out"])
 
-    # Sensing capacitor to cmc, which carries the sink gate of this half
+    # Sensing capacitor to cmc, which drives the sink gate of this half
     net.capacitance(CM_OUT, CM_CMC, sizing.cc)
-    net.capacitance(CM_CMC, None, sink["cgg"])
-    y = net.y
-
-    drive = numpy.zeros((omega.size, CM_NODES), dtype=complex)
-    drive[:, CM_LOW] = -sink["gm"]
-    voltages = numpy.linalg.solve(y, drive[:, :, None])[:, :, 0]
-    return -voltages[:, CM_CMC]
+    net.capacitance(CM_CMC, None, caps["gate"])
+    net.transconductance(None, CM_LOW, CM_CMC, sink["gm"])
+    loop, _ = two_port(net.y, CM_CMC, CM_OUT)
+    return loop
 
 
 # ==============================================================================
@@ -773,8 +789,13 @@ def predict(sizing, corner_name, vdd, tables_dir="build/gmid", kit=gmid.KIT):
     _, gain_low = two_port(half_circuit(solution, sizing, switch, numpy.array([2 * math.pi * GAIN_FREQUENCY])))
     gain = float(abs(gain_low[0]))
 
+    # The folding node swings gm1/(gm5 + gmb5) times the summing node the
+    # other way, so the pair's gate-drain capacitance counts with that Miller
+    # factor in the summing-node capacitance.
     caps = capacitances(solution, sizing, switch)
-    cp = caps["sum"] + caps["gd"] + caps["top"]
+    pcascode = points["pcascode"]
+    miller = 1 + pair["gm"] / (pcascode["gm"] + pcascode["gmbs"])
+    cp = caps["sum"] + miller * caps["gd"] + caps["top"]
     load = sizing.cl + sizing.cc + caps["out"]
     beta = settling.feedback_factor(sizing.cs, cp, sizing.ci)
     ceq = settling.ceq_closed_loop(sizing.cs, cp, sizing.ci, load)
@@ -786,8 +807,12 @@ def predict(sizing, corner_name, vdd, tables_dir="build/gmid", kit=gmid.KIT):
     fall_current = min(solution.tail_current / 2, solution.branch_current)
     sr_rise = settling.slew_rate(rise_current, ceq) / beta
     sr_fall = settling.slew_rate(fall_current, ceq) / beta
-    veff_rise = settling.effective_overdrive(rise_current, pair["gm"])
-    veff_fall = settling.effective_overdrive(fall_current, pair["gm"])
+    # Veff is SR/(pi GBW) with the output slew rate, because the settling
+    # model compares Veff with the output step; for this load it is
+    # 2 I/(beta gm), not the 2 I/gm of a square-law device.
+    gbw = settling.gain_bandwidth(tau)
+    veff_rise = settling.overdrive_from_rates(sr_rise, gbw)
+    veff_fall = settling.overdrive_from_rates(sr_fall, gbw)
 
     # The linear error of the half circuit at the end of the phase sets the
     # GB_norm that the settling model's equations take, which counts the
@@ -806,9 +831,14 @@ def predict(sizing, corner_name, vdd, tables_dir="build/gmid", kit=gmid.KIT):
     cm_ugf, cm_pm = crossing(FREQUENCIES, cm_curve)
 
     tail, tail_cascode = points["tail"], points["tail_cascode"]
-    icmr_low = pair.vgs + solution.nodes["middle"] + tail_cascode.values["vdsat"] + SATURATION_MARGIN
-    icmr_high = min(corner.vdd, sizing.vcmi + solution.nodes["fold"] - solution.nodes["tail"]
-                    - pair.values["vdsat"] - SATURATION_MARGIN)
+    # Input range edges, where the tail cascode or the pair meets the margin,
+    # with the pair's VGS taken at the tail voltage of that edge
+    fold = solution.nodes["fold"]
+    tail_low = solution.nodes["middle"] + tail_cascode.values["vdsat"] + SATURATION_MARGIN
+    tail_high = fold - pair.values["vdsat"] - SATURATION_MARGIN
+    half = solution.tail_current / 2
+    icmr_low = tail_low + gate_voltage(corner, pair.group, half, fold - tail_low, tail_low)
+    icmr_high = min(corner.vdd, tail_high + gate_voltage(corner, pair.group, half, fold - tail_high, tail_high))
 
     kelvin = corner.temp + KELVIN
     thermal = 4 * BOLTZMANN * kelvin * GAMMA / pair["gm"] * (1 + (points["psource"]["gm"] + points["sink"]["gm"])
@@ -939,7 +969,7 @@ def sizing_deck(sizing, corner_name, vdd, kit=gmid.KIT, resistors=None):
             device_line(f"m3{side}", f"f{side}",   "vbp",         "vdd",       "vdd", groups["psource"]),
             device_line(f"m5{side}", f"out{side}", "vbpc",        f"f{side}",  "vdd", groups["pcascode"]),
             device_line(f"m7{side}", f"out{side}", "vbnc",        f"low{side}", "0",  groups["ncascode"]),
-            device_line(f"m9{side}", f"low{side}", "cmg",         "0",         "0",   groups["sink"]),
+            device_line(f"m9{side}", f"low{side}", "cmc",         "0",         "0",   groups["sink"]),
         ]
     gate_on_top = sizing.vcmi + sizing.boost * vdd
     gate_on_bottom = sizing.vcm + sizing.boost * vdd
@@ -969,4 +999,4 @@ def sizing_deck(sizing, corner_name, vdd, kit=gmid.KIT, resistors=None):
               + ("" if resistors is None else ", switches as resistors"), library=gmid.library(kit),
         process=process, temp=f"{temp:g}", vdd=f"{vdd:g}", iref=f"{sizing.iref:g}", vcmi=f"{sizing.vcmi:g}",
         vcm=f"{sizing.vcm:g}", step_half=STEP / 2, cs=f"{sizing.cs:g}", ci=f"{sizing.ci:g}", cl=f"{sizing.cl:g}",
-        cc=f"{sizing.cc:g}", cmc_start=0.7, sink_model=groups["sink"].device, bias=bias_lines, core=core_lines, switches=switch_lines)
+        cc=f"{sizing.cc:g}", cmc_start=0.7, bias=bias_lines, core=core_lines, switches=switch_lines)

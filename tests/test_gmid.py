@@ -187,11 +187,18 @@ def test_figures_by_hand(name):
     point = tables.at(0.5, 1.1, 0.6, 0.2)
     figures = tables.figures(0.5, 1.1, 0.6, 0.2)
     gm, current, gds, cgg = (float(point[key]) for key in ("gm", "id", "gds", "cgg"))
-    assert figures["ft"] == pytest.approx(gm / (2 * math.pi * cgg), rel=1e-9)
+
+    # The overlaps of the card add at the source and drain edges of the gate
+    overlap = tables.overlap(0.5)
+    total = cgg + overlap["cgs"] + overlap["cgd"] + overlap["cgb"]
+    assert overlap["cgs"] == pytest.approx(tables.overlaps["cgso"][tables.length_index(0.5)] * 2e-6, rel=1e-9, abs=0)
+    assert 0.1e-15 < overlap["cgd"] < 1e-15
+    assert figures["cgg_total"] == pytest.approx(total, rel=1e-9, abs=0)
+    assert figures["ft"] == pytest.approx(gm / (2 * math.pi * total), rel=1e-9)
     assert figures["gm_id"] == pytest.approx(gm / current, rel=1e-9)
     assert figures["gain"] == pytest.approx(gm / gds, rel=1e-9)
-    assert figures["id_per_um"] == pytest.approx(current / 2.0, rel=1e-9)
-    assert figures["cgg_per_um"] == pytest.approx(cgg / 2.0, rel=1e-9)
+    assert figures["id_per_um"] == pytest.approx(current / 2.0, rel=1e-9, abs=0)
+    assert figures["cgg_per_um"] == pytest.approx(total / 2.0, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("name", POINTS)
@@ -256,6 +263,7 @@ def humped(first, second):
         arrays[quantity] = numpy.broadcast_to(1e-15 + 0 * vgs, shape).copy()
     arrays["id"] = numpy.broadcast_to(current, shape).copy()
     arrays["gm"] = numpy.broadcast_to(ratio * current, shape).copy()
+    arrays.update({name: numpy.zeros(2) for name in gmid.OVERLAPS})
     metadata = {"device": "nfet_01v8", "corner": "tt_27c", "kit": gmid.KIT, "w": "2"}
     return gmid.Table("humped.npz", arrays, metadata)
 
@@ -320,10 +328,14 @@ def test_lookup_gm_id_prints_figures(capsys):
     assert code == 0, err
     values = printed(out)
     assert list(values) == ["vgs_mv", "id_ua", "gm_us", "gds_us", "cgg_ff", "vth_mv", "id_per_um_ua", "gain",
-                            "ft_ghz", "cgg_per_um_ff"]
+                            "ft_ghz", "cgg_total_ff", "cgg_per_um_ff"]
     assert values["gm_us"] / values["id_ua"] == pytest.approx(12.0, rel=2e-3)
     assert values["id_per_um_ua"] == pytest.approx(values["id_ua"] / 2, rel=1e-4)
-    assert values["ft_ghz"] == pytest.approx(values["gm_us"] / (2 * math.pi * values["cgg_ff"]), rel=1e-4)
+
+    # fT counts the overlaps, which the operating-point cgg leaves out
+    assert values["cgg_total_ff"] > values["cgg_ff"] + 0.5
+    assert values["ft_ghz"] == pytest.approx(values["gm_us"] / (2 * math.pi * values["cgg_total_ff"]), rel=1e-4)
+    assert values["cgg_per_um_ff"] == pytest.approx(values["cgg_total_ff"] / 2, rel=1e-4)
     assert values["gain"] == pytest.approx(values["gm_us"] / values["gds_us"], rel=1e-4)
 
 
@@ -450,3 +462,58 @@ def test_plot_from_built_tables(no_ngspice, tmp_path, capsys):
             assert b"tIME" not in data and b"Software" not in data
     assert out.count("figure ") == len(expected)
     assert not no_ngspice.exists()
+
+
+# ==============================================================================
+# Checks added for the planted faults that the first tests let through
+# ==============================================================================
+
+@pytest.mark.parametrize("name", POINTS)
+def test_device_deck_bias_signs(name):
+    part = gmid.device(name)
+    text = gmid.device_deck(name, "tt_27c", 2.0)
+    sources = dict(re.findall(r"^vs(m\d+_\d+)\s+s\1\s+0\s+(\S+)$", text, re.M))
+    assert len(sources) == len(part.lengths) * len(gmid.VSB)
+    for l_index in range(len(part.lengths)):
+        for vsb_index, vsb in enumerate(gmid.VSB):
+            assert float(sources[gmid.unit_name(l_index, vsb_index)]) == pytest.approx(part.sign * vsb)
+
+    # Gate and drain follow the swept sources with the device's sign
+    gains = re.findall(r"^e[gd]m\d+_\d+\s+\S+\s+\S+\s+(?:gate|drain)\s+0\s+(\S+)$", text, re.M)
+    assert len(gains) == 2 * len(sources)
+    assert {int(gain) for gain in gains} == {part.sign}
+
+
+# ngspice writes PMOS currents and capacitances with their signs, so a raw
+# file of negative values stands in for the sweep of a pfet_01v8.
+def test_build_stores_magnitudes(tmp_path, monkeypatch):
+    part = gmid.device("pfet_01v8")
+    size = gmid.VGS.values.size * gmid.VDS.values.size
+
+    def run_deck(text, run_dir, name, program="ngspice"):
+        run_dir.mkdir(parents=True, exist_ok=True)
+        (run_dir / "table.raw").write_bytes(b"")
+
+    def read_raw(path):
+        return {gmid.vector(gmid.unit_name(l_index, vsb_index), part.model, quantity).lower():
+                numpy.full(size, -1e-6) for l_index in range(len(part.lengths))
+                for vsb_index in range(len(gmid.VSB)) for quantity in gmid.QUANTITIES}
+
+    monkeypatch.setattr(gmid, "run_deck", run_deck)
+    monkeypatch.setattr(gmid, "read_raw", read_raw)
+    monkeypatch.setattr(gmid, "read_overlaps", lambda log, count: {name: numpy.full(count, 2e-10)
+                                                                   for name in gmid.OVERLAPS})
+    monkeypatch.setattr(gmid, "ngspice_version", lambda program="ngspice": "ngspice-45")
+    table = gmid.Table.load(gmid.build(part.name, "tt_27c", 2.0, tmp_path))
+    for quantity in gmid.QUANTITIES:
+        assert numpy.all(table.arrays[quantity] > 0), quantity
+
+
+@pytest.mark.parametrize("name", POINTS)
+def test_figures_per_micron_without_absolute_slack(name):
+    tables = gmid.load(TABLES, name, "tt_27c", WIDTHS[name])
+    point = tables.at(0.5, 1.1, 0.6, 0.2)
+    figures = tables.figures(0.5, 1.1, 0.6, 0.2)
+    total = tables.gate_total(0.5, float(point["cgg"]))
+    assert figures["cgg_per_um"] == pytest.approx(total / WIDTHS[name], rel=1e-9, abs=0)
+    assert figures["id_per_um"] == pytest.approx(float(point["id"]) / WIDTHS[name], rel=1e-9, abs=0)

@@ -2,6 +2,7 @@
 # test_ota.py   OTA model against ngspice and by hand
 # ------------------------------------------------------------------------------
 
+import dataclasses
 import functools
 import math
 import os
@@ -124,16 +125,6 @@ def test_loop_matches_ngspice(spice, corner_name):
         f"gain: model {model['gain_db']:.4g} dB, ngspice {measured['gain_db']:.4g} dB"
     assert abs(relative(model["idd_ma"], measured["idd_ma"])) < IDD_TOLERANCE, \
         f"idd: model {model['idd_ma']:.4g} mA, ngspice {measured['idd_ma']:.4g} mA"
-
-
-# The model breaks the common-mode loop at the sink gate as the deck's last
-# run does, so 3 dB catches a lost tail cascode or a factor 2 in Cc.
-@pytest.mark.parametrize("corner_name", SIMULATED)
-def test_cm_loop_matches_ngspice(spice, corner_name):
-    measured = spice_figures(spice(corner_name))
-    model = predicted(DESIGN, corner_name, SIMULATED[corner_name])["figures"]
-    assert abs(model["cm_loop_db"] - measured["cm_loop_db"]) < GAIN_TOLERANCE_DB, \
-        f"cm_loop: model {model['cm_loop_db']:.4g} dB, ngspice {measured['cm_loop_db']:.4g} dB"
 
 
 @pytest.mark.parametrize("corner_name", [
@@ -364,9 +355,15 @@ def cold(tables):
 def test_settle_by_hand(cold):
     figures, sizing = cold["figures"], ota.read(DESIGN)
     tail, branch, gm = figures["tail_ua"] * 1e-6, figures["branch_ua"] * 1e-6, figures["gm_pair_ms"] * 1e-3
-    veff_rise = 2 * (tail / 2) / gm
-    veff_fall = 2 * min(tail / 2, branch) / gm
+
+    # The settling model compares Veff with the output step, so Veff is the
+    # output slew rate over pi GBW, 2 I/(beta gm) for this load.
+    beta = figures["beta"]
+    veff_rise = 2 * (tail / 2) / (beta * gm)
+    veff_fall = 2 * min(tail / 2, branch) / (beta * gm)
     assert branch < tail / 2
+    assert figures["veff_mv"] * 1e-3 == pytest.approx(
+        figures["sr_fall_vus"] * 1e6 / (math.pi / (2 * math.pi * figures["tau_ns"] * 1e-9)), rel=1e-9)
     vnorm = sizing.cs / sizing.ci * sizing.vstep / 2
     gb_norm = figures["gb_norm"]
 
@@ -600,3 +597,212 @@ def test_command_refuses(tables, capsys, monkeypatch, argv, words):
     output = capsys.readouterr()
     assert code == 1, output.out + output.err
     assert output.err.startswith("kahsettle: ") and words in output.err, output.err
+
+
+# ==============================================================================
+# Checks added for the planted faults that the first tests let through
+# ==============================================================================
+
+PHASE_TOLERANCE_DEG  = 5.0
+CM_LOOP_TOLERANCE_DB = 1.0
+EXTRA_CC             = 200e-15
+EXTRA_SWITCH_OHM     = 500.0
+ICMR_WINDOW          = 0.02
+
+HAND_CORNERS = [("tt_27c", 1.8), ("ss_125c", 1.62), COLD]
+
+
+def corner_id(corner):
+    return corner[0]
+
+
+def switches_at(corner_name, vdd):
+    sizing = ota.read(DESIGN)
+    return ota.switch_figures(ota.Corner(corner_name, vdd, TABLES, sizing), sizing)
+
+
+def loop_at(corner, frequencies, switch=None):
+    sizing, result = ota.read(DESIGN), predicted(DESIGN, *corner)
+    switch = switch or switches_at(*corner)
+    return ota.two_port(ota.half_circuit(result["solution"], sizing, switch, 2 * math.pi * frequencies))
+
+
+# ==============================================================================
+# Loop gain against ngspice and by hand
+# ==============================================================================
+
+@pytest.mark.parametrize("corner_name", SIMULATED)
+def test_phase_margin_matches_ngspice(spice, corner_name):
+    measured = spice_figures(spice(corner_name))
+    model = predicted(DESIGN, corner_name, SIMULATED[corner_name])["figures"]
+    assert abs(model["pm_deg"] - measured["pm_deg"]) < PHASE_TOLERANCE_DEG, \
+        f"pm: model {model['pm_deg']:.4g} deg, ngspice {measured['pm_deg']:.4g} deg"
+
+
+# Model and deck differ by about 0.5 dB, which leaves no room for a lost tail
+# halving, worth about 1 dB more.
+@pytest.mark.parametrize("corner_name", SIMULATED)
+def test_cm_loop_matches_ngspice_closely(spice, corner_name):
+    measured = spice_figures(spice(corner_name))
+    model = predicted(DESIGN, corner_name, SIMULATED[corner_name])["figures"]
+    assert abs(model["cm_loop_db"] - measured["cm_loop_db"]) < CM_LOOP_TOLERANCE_DB, \
+        f"cm_loop: model {model['cm_loop_db']:.4g} dB, ngspice {measured['cm_loop_db']:.4g} dB"
+
+
+@pytest.mark.parametrize("corner", HAND_CORNERS, ids=corner_id)
+def test_loop_gain_is_negative_feedback(tables, corner):
+    figures = predicted(DESIGN, *corner)["figures"]
+    loop, _ = loop_at(corner, numpy.array([ota.GAIN_FREQUENCY]))
+
+    # A beta, real and positive, at 10 Hz
+    assert abs(numpy.angle(loop[0], deg=True)) < 1.0
+    assert abs(loop[0]) == pytest.approx(10 ** (figures["gain_db"] / 20) * figures["beta"], rel=0.02)
+    assert 0 < figures["pm_deg"] < 180
+
+
+@pytest.mark.parametrize("corner", HAND_CORNERS, ids=corner_id)
+def test_beta_matches_half_circuit(tables, corner):
+    sizing, result = ota.read(DESIGN), predicted(DESIGN, *corner)
+    y = ota.half_circuit(result["solution"], sizing, switches_at(*corner), numpy.array([2 * math.pi * 1e6]))
+    injection = numpy.zeros((1, y.shape[1], 1), dtype=complex)
+    injection[0, ota.OUT, 0] = 1
+    voltages = numpy.linalg.solve(y, injection)[0, :, 0]
+    assert result["figures"]["beta"] == pytest.approx(abs(voltages[ota.SUM] / voltages[ota.OUT]), rel=1e-3)
+
+
+@pytest.mark.parametrize("corner", [("tt_27c", 1.8), ("ss_125c", 1.62)], ids=corner_id)
+def test_crossover_falls_with_output_load(tables, corner):
+    sizing = ota.read(DESIGN)
+    base = predicted(DESIGN, *corner)["figures"]
+    heavier = ota.predict(dataclasses.replace(sizing, cc=sizing.cc + EXTRA_CC), *corner, TABLES)["figures"]
+
+    def load(figures):
+        return figures["cload_ff"] * 1e-15 + (1 - figures["beta"]) * sizing.ci
+
+    # Cc sits on the output in p2, so the crossover scales as 1 / (CL + (1 - beta) CI)
+    assert heavier["cload_ff"] == pytest.approx(base["cload_ff"] + EXTRA_CC * 1e15, abs=1e-6)
+    assert base["ugf_mhz"] / heavier["ugf_mhz"] == pytest.approx(load(heavier) / load(base), rel=0.02)
+
+
+# S2 and S4 are both in series with Cs, so the same added resistance in
+# either one moves the loop gain by the same amount.
+@pytest.mark.parametrize("corner", HAND_CORNERS, ids=corner_id)
+def test_switch_resistance_enters_loop_at_s2_and_s4(tables, corner):
+    base = predicted(DESIGN, *corner)["figures"]["pm_deg"]
+    shifts = {}
+    for name in ("r_s2", "r_s4"):
+        switch = switches_at(*corner)
+        switch[name] += EXTRA_SWITCH_OHM
+        loop, _ = loop_at(corner, ota.FREQUENCIES, switch)
+        shifts[name] = ota.crossing(ota.FREQUENCIES, loop)[1] - base
+    print(f"{corner[0]} pm shift with {EXTRA_SWITCH_OHM:g} ohm more: S2 {shifts['r_s2']:.2f} deg, "
+          f"S4 {shifts['r_s4']:.2f} deg")
+    assert abs(shifts["r_s2"]) > 3 and abs(shifts["r_s4"]) > 3
+    assert shifts["r_s2"] == pytest.approx(shifts["r_s4"], rel=0.1)
+
+
+# ==============================================================================
+# Switches against the sizing deck and the tables
+# ==============================================================================
+
+NODE_CAPACITANCE = {"sump": "c_sum", "topp": "c_top", "botp": "c_bottom"}
+
+
+def test_switch_junctions_follow_deck_netlist(tables):
+    sizing = ota.read(DESIGN)
+    corner = ota.Corner("ss_125c", 1.62, TABLES, sizing)
+    switch = ota.switch_figures(corner, sizing)
+    levels = {"c_sum": sizing.vcmi, "c_top": sizing.vcmi, "c_bottom": sizing.vcm}
+
+    # Junction of every switch terminal on a loop node of the deck's p half
+    expected = dict.fromkeys(levels, 0.0)
+    lines = re.findall(r"^x(s[1-4])p\s+(\S+)\s+\S+\s+(\S+)\s", ota.sizing_deck(sizing, "ss_125c", 1.62), re.M)
+    assert len(lines) == 4
+    for name, drain, source in lines:
+        for node, kind in ((drain, "drain"), (source, "source")):
+            if node in NODE_CAPACITANCE:
+                key = NODE_CAPACITANCE[node]
+                junction = corner.switches.junction("boot", 1.62, levels[key])[kind]
+                expected[key] += sizing.switches[name] * junction
+    # The off switches' gates sit at vss, so their drain overlap adds at the plate
+    boot = ota.switch_tables.SWITCHES["boot"]
+    gate_table = corner.tables[("nfet_01v8", 2.0)]
+    overlap = gate_table.overlaps["cgdo"][gate_table.length_index(boot.l)] * boot.w * 1e-6
+    expected["c_top"] += sizing.switches["s1"] * overlap
+    expected["c_bottom"] += sizing.switches["s3"] * overlap
+    for key, value in expected.items():
+        assert switch[key] == pytest.approx(value, rel=1e-3, abs=0), key
+
+
+def test_worst_switch_resistance_by_hand(tables):
+    sizing = ota.read(DESIGN)
+    figures = predicted(DESIGN, "ss_125c", 1.62)["figures"]
+    table, fingers = ota.Corner("ss_125c", 1.62, TABLES, sizing).switches, sizing.switches
+    levels = numpy.linspace(sizing.vcm - ota.DAC_SWING, sizing.vcm + ota.DAC_SWING, 101)
+
+    def worst(name):
+        return max(table.boot_resistance(1.62, float(level), fingers[name], sizing.boost) for level in levels)
+
+    def at_vcmi(name):
+        return table.boot_resistance(1.62, sizing.vcmi, fingers[name], sizing.boost)
+
+    assert figures["r_s2s4_worst_ohm"] == pytest.approx(at_vcmi("s2") + worst("s4"), rel=1e-3)
+    assert figures["r_s1s3_worst_ohm"] == pytest.approx(at_vcmi("s1") + worst("s3"), rel=1e-3)
+    assert figures["r_s2s4_worst_ohm"] > figures["r_s2_ohm"] + figures["r_s4_ohm"]
+
+
+@pytest.mark.parametrize("corner_name, vdd", [("tt_27c", 1.8), ("ss_125c", 1.62)])
+def test_sizing_deck_boosts_gates_from_their_levels(corner_name, vdd):
+    sizing = ota.read(DESIGN)
+    text = ota.sizing_deck(sizing, corner_name, vdd)
+    gates = dict(re.findall(r"^vg([24])\s+gs[24]\s+0\s+(\S+)$", text, re.M))
+    assert float(gates["2"]) == pytest.approx(sizing.vcmi + sizing.boost * vdd, abs=1e-3)
+    assert float(gates["4"]) == pytest.approx(sizing.vcm + sizing.boost * vdd, abs=1e-3)
+
+
+# ==============================================================================
+# Swing, noise and input range by hand
+# ==============================================================================
+
+@pytest.mark.parametrize("corner", HAND_CORNERS, ids=corner_id)
+def test_swing_edge_where_gain_halves(tables, corner):
+    sizing, result = ota.read(DESIGN), predicted(DESIGN, *corner)
+    table_corner = ota.Corner(*corner, TABLES, sizing)
+
+    def gain(vod):
+        out = numpy.array([sizing.vcm + vod / 2, sizing.vcm - vod / 2])
+        return float(ota.side_gain(table_corner, sizing, result["solution"], out).mean())
+
+    # swing_vpp spans the differential output from -edge to +edge
+    edge = result["figures"]["swing_vpp"] / 2
+    assert gain(edge) / gain(0.0) == pytest.approx(0.5, abs=0.01)
+
+
+def test_noise_by_hand(tables):
+    sizing, result = ota.read(DESIGN), predicted(DESIGN, "ss_125c", 1.62)
+    points, figures = result["points"], result["figures"]
+    kt = 1.380649e-23 * (125 + 273.15)
+    gm1, gm3, gm9 = (points[name]["gm"] for name in ("pair", "psource", "sink"))
+    ratio = sizing.cs / sizing.ci
+    band = 3.125e6 - 1e3
+
+    # One side's input density, to the output by 1/beta, two sides, back by CI/Cs
+    density = 4 * kt * (gm1 + gm3 + gm9) / gm1 ** 2
+    switches = 4 * kt * (figures["r_s2_ohm"] + figures["r_s4_ohm"])
+    output = 2 * band * (density / figures["beta"] ** 2 + switches * ratio ** 2)
+    assert figures["noise_uvrms"] == pytest.approx(1e6 * math.sqrt(output) / ratio, rel=1e-6)
+
+
+# The edge takes the pair's VGS at the tail voltage of the edge, so the tail
+# cascode must meet the margin there and lose it 20 mV lower.
+@pytest.mark.parametrize("corner", HAND_CORNERS, ids=corner_id)
+def test_icmr_low_edge_saturates_tail_cascode(tables, corner):
+    sizing = ota.read(DESIGN)
+    edge = predicted(DESIGN, *corner)["figures"]["icmr_low_v"]
+
+    def headroom(vcmi):
+        result = ota.predict(dataclasses.replace(sizing, vcmi=vcmi), *corner, TABLES)
+        return result["points"]["tail_cascode"].headroom
+
+    assert headroom(edge) >= ota.SATURATION_MARGIN
+    assert headroom(edge - ICMR_WINDOW) < ota.SATURATION_MARGIN

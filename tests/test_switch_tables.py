@@ -172,8 +172,8 @@ def test_tgate_against_operating_point(table, direct):
 
 def test_junction_against_operating_point(table, direct):
     junction = table.junction("boot", 1.62, 1.073)
-    assert junction["drain"] == pytest.approx(direct["capbd"], rel=0.05)
-    assert junction["source"] == pytest.approx(direct["capbs"], rel=0.05)
+    assert junction["drain"] == pytest.approx(direct["capbd"], rel=0.05, abs=0)
+    assert junction["source"] == pytest.approx(direct["capbs"], rel=0.05, abs=0)
     assert 0.5e-15 < junction["drain"] < 10e-15
 
 
@@ -344,3 +344,10 @@ def test_plot_writes_png(table, tmp_path):
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     with pytest.raises(GmidError):
         switch_tables.plot([], tmp_path / "empty.png")
+
+
+def test_tgate_conductances_add_by_fingers(table):
+    n = table.value("conductance", "nlvt", 1.62, 0.873)
+    p = table.value("conductance", "plvt", 1.62, 0.873)
+    assert table.tgate_resistance(1.62, 0.873, 3, 1) == pytest.approx(1 / (3 * n + p), rel=1e-12)
+    assert table.tgate_resistance(1.62, 0.873, 1, 3) == pytest.approx(1 / (n + 3 * p), rel=1e-12)

@@ -31,6 +31,11 @@ save {{ line }}
 {% endfor -%}
 dc vgs {{ vgs.start }} {{ vgs.stop }} {{ vgs.step }} vds {{ vds.start }} {{ vds.stop }} {{ vds.step }}
 write {{ raw }}
+* The operating-point capacitances leave out the overlaps, so the model card
+* of each length's bin is printed for them.
+{% for unit in overlap_units -%}
+showmod m.x{{ unit }}.m{{ model }} : cgso cgdo cgbo
+{% endfor -%}
 quit
 .endc
 

@@ -47,12 +47,7 @@ cln   outn  0     {{ cl }}
 ccp   outp  cmc   {{ cc }}
 ccn   outn  cmc   {{ cc }}
 
-* The sink gates (cmg) join the sensing node (cmc) through rsense. The last
-* run opens rsense and drives the gates through ccmac, so the common-mode loop
-* is broken at the gates and read at cmc.
-rsense  cmg     cmc     1m
-vcmac   cmdrive 0       dc 0 ac 0
-ccmac   cmdrive cmg     1e-18
+
 
 * ==============================================================================
 * DC servos, open above 1 Hz
@@ -64,7 +59,7 @@ esn   servon  vcmi  outn  outp  5e3
 lsp   servop  sump  1e12
 lsn   servon  sumn  1e12
 bcm   servoc  0     v = {{ cmc_start }} + 200 * ((v(outp) + v(outn)) / 2 - v(vcm))
-lcm   servoc  cmg   1e12
+lcm   servoc  cmc   1e12
 
 * ==============================================================================
 * Current injection
@@ -73,6 +68,9 @@ iinjsp  0  sump  dc 0 ac 1
 iinjsn  0  sumn  dc 0 ac -1
 iinjop  0  outp  dc 0 ac 0
 iinjon  0  outn  dc 0 ac 0
+icmc    0  cmc   dc 0 ac 0
+icmop   0  outp  dc 0 ac 0
+icmon   0  outn  dc 0 ac 0
 
 .control
 set num_threads=1
@@ -80,8 +78,6 @@ op
 let vod_op_mv = 1e3 * abs(v(outp) - v(outn))
 let idd_ma = -1e3 * i(vdd)
 let vocm_op = (v(outp) + v(outn)) / 2
-let cgg_sink = @m.xm9p.msky130_fd_pr__{{ sink_model }}[cgg]
-set oprun = $curplot
 print vod_op_mv idd_ma vocm_op v(tail) v(fp) v(lowp) v(cmc) v(sump)
 
 ac dec 100 1 10g
@@ -138,17 +134,29 @@ let tau_ns = 1e9 * (t_three - t_one) / 2
 let change_mv = 1e3 * change
 print tau_ns change_mv disturbance_mv
 
-* Common-mode loop at 100 kHz, broken at the sink gates. cmc carries only the
-* two Cc, so the sink gate capacitance is put back as the divider of the loop.
+* Common-mode loop at 100 kHz from the same two-port expression, with one
+* injection at cmc and one of equal currents at both outputs
 alter iinjop acmag = 0
 alter iinjon acmag = 0
-alter vcmac acmag = 1
-alter rsense = 1e15
-alter ccmac = 1
+alter icmc acmag = 1
 ac lin 1 100k 100k
-let cgg_sinks = 2 * {$oprun}.cgg_sink
-let cm_return = v(cmc) / v(cmg)
-let cm_loop = -cm_return * 2 * {{ cc }} / (2 * {{ cc }} + cgg_sinks)
+let c11 = v(cmc)
+let c21 = (v(outp) + v(outn)) / 2
+set cmcrun = $curplot
+alter icmc acmag = 0
+alter icmop acmag = 0.5
+alter icmon acmag = 0.5
+ac lin 1 100k 100k
+let c12 = v(cmc)
+let c22 = (v(outp) + v(outn)) / 2
+let c11 = {$cmcrun}.c11
+let c21 = {$cmcrun}.c21
+let cdet = c11 * c22 - c12 * c21
+let k11 = c22 / cdet
+let k12 = -c12 / cdet
+let k21 = -c21 / cdet
+let k22 = c11 / cdet
+let cm_loop = -k12 * (k21 - k12) / (k11 * k22 - k12 * k12)
 let cm_loop_db = 20 * log10(mag(cm_loop))
 print cm_loop_db
 quit

@@ -86,17 +86,17 @@ The model and its checks were timed on 2026-12-21 on the same machine with
 
 | Run | Wall (s) | CPU (s) | Note |
 |-----|----------|---------|------|
-| `kahsettle ota design/ota.toml --corner ss_125c --vdd 1.62` | 1.3 | 1.3 | one corner with the loading of its tables, no ngspice run |
-| `ota.predict` again in the same process | 0.51 | 0.51 | tables kept loaded, one BLAS thread |
-| `ngspice -b` of the sizing deck at tt 27 C | 8.5 | 8.3 | op, three ac runs and two 12 ns transients |
-| `python3 -m pytest -q tests/test_ota.py` | 43.4 | 43.4 | three sizing decks (tt, ss 125 C, ss 125 C with resistor switches) and about ten model runs, one BLAS thread |
+| `kahsettle ota design/ota.toml --corner ss_125c --vdd 1.62` | 3.5 | 3.1 | one corner with the start of Python and the loading of its tables, no ngspice run |
+| `ota.predict` again in the same process | 0.30 | 0.30 | mean of three calls, tables kept loaded, one BLAS thread |
+| `ngspice -b` of the sizing deck at tt 27 C | 6.0 | 5.8 | op, two ac sweeps, two 12 ns transients and two common-mode ac points |
+| `python3 -m pytest -q tests/test_ota.py` | 32.1 | 32.0 | three sizing decks (tt, ss 125 C, ss 125 C with resistor switches) and about forty model runs, one BLAS thread |
 | `python3 -m pytest -q tests/test_switch_tables.py` | 14.0 | 15.6 | one switch table and one direct operating point |
 
 Loading a corner's tables and their interpolation coefficients costs about
 1 s, so the model keeps loaded tables while their files are unchanged. The
 sizing search of the next release will call the model at every table corner
-for each of its 400 trials, about 1000 s of CPU at 0.51 s a call against a
+for each of its 400 trials, about 600 s of CPU at 0.30 s a call against a
 budget of 2 min on 2 cores (240 s of CPU), so the model must become about
-four times faster before the search is built. With OpenBLAS left at its
-default thread count the same call took 0.33 s of wall time but 1.14 s of
-CPU, so the Makefile sets one BLAS thread for every run.
+2.5 times faster before the search is built. With OpenBLAS left at its
+default thread count a call of the model before it counted the overlaps
+took 0.33 s of wall time but 1.14 s of CPU, so the Makefile sets one BLAS thread for every run.

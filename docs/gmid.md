@@ -69,6 +69,15 @@ magnitudes, so the PMOS values are positive as well.
 | vth, vdsat | threshold and saturation voltage |
 | capbd, capbs | drain and source junctions of the leaf's diffusion, which cdd leaves out |
 
+The operating-point capacitances leave out the gate overlaps, which are 0.47
+fF per 2 um finger at each edge of an nfet_01v8 (at ss 125 C) and so more
+than the intrinsic cgd in saturation. The deck therefore prints the overlap
+parameters cgso, cgdo and cgbo of each length's bin with `showmod`, and the
+table stores them (F/m) beside the sweep. `Table.overlap` gives them per
+finger, and fT, cgg_total and the capacitance per width of the lookup count
+them. id, gm, gds and cgg stay the operating-point values, which is what a
+direct operating point prints.
+
 ### 1.4 Files
 
 A table is a numpy archive named DEVICE_CORNER_wWIDTH.npz, for example
@@ -126,8 +135,9 @@ printed lines are listed in the table below.
 | vgs_mv | mV | `--gm-id` |
 | id_per_um_ua | uA/um | `--gm-id` |
 | gain | gm/gds | `--gm-id` |
-| ft_ghz | gm/(2 pi cgg) in GHz | `--gm-id` |
-| cgg_per_um_ff | fF/um | `--gm-id` |
+| ft_ghz | gm/(2 pi cgg_total) in GHz | `--gm-id` |
+| cgg_total_ff | cgg with the overlaps, fF | `--gm-id` |
+| cgg_per_um_ff | cgg_total per width, fF/um | `--gm-id` |
 
 ### 2.1 Interpolation
 
@@ -233,7 +243,7 @@ density hardly depends on the threshold.
 
 ![gm/ID against current density, pfet_01v8](figures/gmid/pfet_01v8_density.png)
 
-Transit frequency fT = gm/(2 pi cgg) against gm/ID.
+Transit frequency fT = gm/(2 pi cgg_total) against gm/ID, with the overlaps in cgg_total.
 
 ![fT against gm/ID, nfet_01v8](figures/gmid/nfet_01v8_ft.png)
 

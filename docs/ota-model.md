@@ -35,24 +35,33 @@ The model works in four steps, all at the corner's table:
    sink gate voltage that carries it, as the CM servo sets it.
 2. The node voltages with zero differential output and the output common
    mode at vcm follow by fixed-point iteration, and every device's operating
-   point is read from the table. A device counts as saturated while its VDS
-   exceeds VDSAT by 50 mV.
+   point is read from the table, with the overlap capacitances of its bin
+   added to the operating-point capacitances, which leave them out. A device
+   counts as saturated while its VDS exceeds VDSAT by 50 mV.
 3. The half circuit of the integration phase is solved as a nodal admittance
    matrix: Cs in series with S2 and S4, CI, CL and Cc on the output, the
    pair's capacitance and the junctions of S1 and S2 at the summing node and
-   the top plate, and the folding node with its own capacitance. Two current
+   the top plate, the drain overlaps of the off switches S1 and S3, and the
+   folding node with its own capacitance. The on switches S2 and S4 add no
+   gate capacitance, because a bootstrapped gate follows its source in p2
+   (DR21). Two current
    injections, at the summing node and at the output, give the two-port loop
    gain T = -y12 (y21 - y12) / (y11 y22 - y12^2), as the benches take it
    (Integrator loop cases, section 2). gain_db is Vod/Vid at 10 Hz.
 4. The settling figures come from the settling model. beta, ceq and tau are
-   its feedback factor, closed-loop load and time constant Ceq/gm. The slew
-   rate of each output edge is the edge current over beta Ceq, where the
-   rising side gets half the tail current and the falling side the smaller of
-   that and the folding-branch current. The small-signal response of the same
+   its feedback factor, closed-loop load and time constant Ceq/gm, with the
+   pair's gate-drain capacitance counted at the summing node with its Miller
+   factor 1 + gm1/(gm5 + gmb5), because the folding node swings that much
+   against it. The slew rate of each output edge is the edge current over
+   beta Ceq, where the rising side gets half the tail current and the falling
+   side the smaller of that and the folding-branch current. veff_mv is that
+   output slew rate over pi GBW, 2 I/(beta gm1), because the settling model
+   compares Veff with the output step. The small-signal response of the same
    half circuit to a DAC step is solved in time through the exponential of
    its state matrix. tau_step_ns is read from it at the 1/e and e^-3 points,
-   as the sizing deck reads its transient, and its error at the end of the
-   10 ns phase gives gb_norm = -ln(error)/pi. That GB_norm counts the folding
+   as the sizing deck reads its transient, and its error at the read, 0.1 ns
+   before p2 falls and so 9.7 ns into the 10 ns phase, gives
+   gb_norm = -ln(error)/pi. That GB_norm counts the folding
    node, the switches and the feedforward through CI, which a single pole at
    the crossover leaves out. settle_pct is the mean of the two edges' errors of
    the settling model at that GB_norm for the 0.2 V step, plus the static
@@ -63,9 +72,12 @@ in 4 mV steps with the sinks at their cmc, the current of each output branch
 is solved from its NMOS stack, the folding node from its PMOS cascode, and the
 incremental gain gm1 (Rup || Rdown) of both sides is averaged. swing_vpp is
 twice the differential output at which that gain has fallen by 6 dB. cm_loop_db
-is the CMFB loop gain at 100 kHz of the common-mode half circuit, broken at
-the sink gate and closed through Cc, with the tail and its cascode in the
-loop (DR24). The noise is the thermal noise of the pair, the sources and the
+is the CMFB loop gain at 100 kHz of the common-mode half circuit, closed
+through Cc to the sink gates, with the tail and its cascode in the loop
+(DR24). It is formed by the same two-port expression from injections at cmc
+and at the output. The input range runs between the vcmi at which the tail
+cascode and the one at which the pair meets the saturation margin, each with
+the pair's VGS at the tail voltage of that edge. The noise is the thermal noise of the pair, the sources and the
 sinks (gamma = 1) and of S2 and S4, integrated from 1 kHz to 3.125 MHz and
 referred to the input by Cs/CI. The sigma of each branch current comes from
 the kit's threshold mismatch (sw_mm_vth0 over sqrt(W L) with the device's
@@ -104,23 +116,23 @@ same day. Every device is saturated at these six points.
 | Figure | tt 1.8 V 27 C | ss 1.62 V 125 C | ss 1.62 V -40 C | ff 1.62 V -40 C | ff 1.62 V 125 C | ss 1.8 V 125 C |
 |--------|------|------|------|------|------|------|
 | gain_db | 66.64 | 64.68 | 67.27 | 66.43 | 63.90 | 65.39 |
-| ugf_mhz | 145.3 | 122.7 | 157.1 | 161.2 | 127.9 | 123.7 |
-| pm_deg | 79.9 | 80.8 | 78.9 | 79.3 | 81.2 | 80.7 |
-| beta | 0.475 | 0.475 | 0.474 | 0.476 | 0.477 | 0.475 |
-| tau_ns | 1.006 | 1.193 | 0.921 | 0.897 | 1.142 | 1.188 |
-| tau_step_ns | 0.803 | 0.987 | 0.700 | 0.704 | 0.967 | 0.977 |
-| gb_norm | 3.78 | 3.03 | 4.43 | 4.36 | 3.10 | 3.06 |
-| sr_rise_vus | 120.2 | 122.2 | 115.9 | 117.0 | 123.7 | 122.7 |
-| sr_fall_vus | 81.6 | 83.4 | 70.0 | 71.4 | 85.9 | 87.2 |
-| veff_mv | 78.0 | 94.5 | 61.1 | 60.9 | 93.5 | 98.4 |
-| settle_pct | 0.099 | 0.132 | 0.092 | 0.101 | 0.141 | 0.121 |
+| ugf_mhz | 138.8 | 117.4 | 150.3 | 153.7 | 122.0 | 118.4 |
+| pm_deg | 79.5 | 80.4 | 78.5 | 78.9 | 80.7 | 80.3 |
+| beta | 0.462 | 0.462 | 0.460 | 0.461 | 0.463 | 0.462 |
+| tau_ns | 1.054 | 1.248 | 0.964 | 0.942 | 1.199 | 1.242 |
+| tau_step_ns | 0.827 | 1.014 | 0.721 | 0.727 | 0.996 | 1.004 |
+| gb_norm | 3.55 | 2.85 | 4.18 | 4.09 | 2.91 | 2.88 |
+| sr_rise_vus | 118.1 | 120.1 | 113.9 | 114.9 | 121.4 | 120.7 |
+| sr_fall_vus | 80.1 | 82.0 | 68.8 | 70.0 | 84.3 | 85.7 |
+| veff_mv | 168.9 | 204.7 | 132.7 | 132.0 | 202.1 | 212.9 |
+| settle_pct | 0.102 | 0.139 | 0.094 | 0.104 | 0.149 | 0.128 |
 | swing_vpp | 1.744 | 1.259 | 1.738 | 1.756 | 1.286 | 1.489 |
-| icmr_low_v | 1.171 | 1.239 | 1.160 | 1.115 | 1.183 | 1.245 |
-| cm_loop_db | 48.3 | 46.3 | 47.7 | 48.2 | 47.1 | 46.8 |
-| noise_uvrms | 25.9 | 32.5 | 21.7 | 21.5 | 31.8 | 32.6 |
+| icmr_low_v | 1.146 | 1.227 | 1.131 | 1.078 | 1.161 | 1.234 |
+| cm_loop_db | 47.8 | 45.8 | 47.2 | 47.6 | 46.6 | 46.2 |
+| noise_uvrms | 26.7 | 33.4 | 22.3 | 22.2 | 32.8 | 33.5 |
 | r_s2s4_worst_ohm | 133 | 218 | 145 | 100 | 168 | 189 |
 | branch_ua | 73.5 | 75.6 | 63.4 | 64.1 | 77.2 | 79.0 |
-| sigma_branch_ua | 11.4 | 9.7 | 12.2 | 12.5 | 10.0 | 9.9 |
+| sigma_branch_ua | 11.5 | 9.7 | 12.3 | 12.7 | 10.0 | 9.9 |
 | idd_ma | 0.441 | 0.451 | 0.409 | 0.411 | 0.455 | 0.460 |
 
 The falling edge is the slow one at every corner, because the folding-branch
@@ -157,36 +169,36 @@ bootstrapped devices with their gates held at DC, S1 and S3 off, the DC
 servos of the ac bench (kahsettle architecture, section 4) and the two injections of
 the two-port loop gain. tau is read from a held-phase transient of a 10 mV
 DAC step, as the difference of a run with the step and one without. The last
-run opens the join of the sink gates and the sensing node and drives the
-gates, which gives the common-mode loop gain at 100 kHz broken where the
-model breaks it. The figures of the deck's runs on 2026-12-21 (the runs of
+two runs inject at cmc and at both outputs together, which gives the
+common-mode loop gain at 100 kHz from the same two-port expression as the
+model. The figures of the deck's runs on 2026-12-21 (the runs of
 tests/test_ota.py) are given in the table below against the bounds of the
 comparison.
 
 | Figure | tt 1.8 V 27 C model | ngspice | ss 1.62 V 125 C model | ngspice | Bound |
 |--------|------|------|------|------|------|
 | gain_db | 66.64 | 66.72 | 64.68 | 64.70 | 3 dB |
-| ugf_mhz | 145.3 | 136.4 | 122.7 | 115.3 | 30 % |
-| pm_deg | 79.9 | 78.4 | 80.8 | 79.3 | none |
-| tau_ns | 1.006 | 0.841 | 1.193 | 0.970 with resistors for the switches | 30 % |
-| tau_step_ns | 0.803 | 0.841 | 0.987 | 0.970 with resistors for the switches | 10 % |
+| ugf_mhz | 138.8 | 136.4 | 117.4 | 115.3 | 30 % |
+| pm_deg | 79.5 | 78.4 | 80.4 | 79.3 | 5 deg |
+| tau_ns | 1.054 | 0.840 | 1.248 | 0.970 with resistors for the switches | 30 % |
+| tau_step_ns | 0.827 | 0.840 | 1.014 | 0.970 with resistors for the switches | 10 % |
 | idd_ma | 0.4411 | 0.4430 | 0.4505 | 0.4517 | 5 % |
-| cm_loop_db | 48.33 | 48.53 | 46.30 | 46.47 | 3 dB |
+| cm_loop_db | 47.78 | 47.25 | 45.76 | 45.29 | 1 dB |
 
 The operating points agree to a few millivolts at tt (tail 476 mV, folding
 node 1.542 V, sink drain 184 mV, cmc 0.699 V in both). The model reads the
-crossover about 6 % high at both corners, while its step response settles
-within 5 % of the deck's transient. About 1 % of the crossover difference is the gate
-capacitance of S2 (about 2 fF per finger on each side), which the deck's
-DC-held gate puts on the summing node and the top plate, and which the model
-leaves out, because a bootstrapped gate follows its source in p2 (DR21). A
-trial run of the model with that capacitance added gave 143.6 MHz at tt in
-place of 145.3 MHz. The rest was not traced. tau is the time constant Ceq/gm of
-the settling model, and the transient at tt settles 16 % faster than that.
-The step response of the half circuit, which counts the folding node, the
-switches and the feedforward through CI, reads 0.803 ns, 4.5 % below the
-transient, and 0.987 ns at ss, 1.62 V, 125 C, 1.7 % above the stand-in
-below.
+crossover 1.7 % high at tt and 1.8 % high at ss, 1.62 V, 125 C. Most of that
+is the gate capacitance of S2 (about 2 fF per finger on each side), which the
+deck's DC-held gate puts on the summing node and the top plate, and which the
+model leaves out. A trial run of the model with that capacitance added gave
+137.2 MHz at tt and a tau_step_ns of 0.841 ns. Before the model counted the
+overlap capacitances, which the operating-point vectors of the tables leave
+out, it read the crossover 6.5 % high. tau is the time constant Ceq/gm of the
+settling model, and the transient settles 20 % to 22 % faster than that. The
+step response of the half circuit, which counts the folding node, the
+switches and the feedforward through CI, reads 1.6 % below the transient at
+tt and 4.5 % above the stand-in at ss, 1.62 V, 125 C. The model reads the
+common-mode loop about 0.5 dB high at both corners, which was not traced.
 
 At ss, 1.62 V, 125 C the held-phase transient of the deck is not a
 measurement. The run without a step moves Vod by hundreds of millivolts from

@@ -31,7 +31,7 @@ not built yet names that part.
 | DR21 | bootstrapped gate without a DC level in a held phase | not built yet: the test-access port of each bootstrapped gate in the switches cell, and the gate servos of the ac and loop benches at the level plus the gate-source voltage of the bootstrap transient |
 | DR22 | S2 bootstrap drawing charge from the summing node | not built yet: the switches cell, whose S1 and S2 bootstrap circuits are referenced to vcmi, and the step bench at ff, 1.62 V, 125 C |
 | DR23 | bootstrap devices overstressed at the clock edges | not built yet: the switches cell with its bootstrap circuits and the check that no device sees more than VDD across any two terminals over the whole transient at every corner |
-| DR24 | common-mode loop gain held down by the tail | the OTA model predicts cm_loop_db with the cascoded tail in the common-mode half circuit, and tests/test_ota.py `test_cm_loop_matches_ngspice` compares it with the sizing deck at tt and ss 125 C within 3 dB (OTA model, section 4); not built yet: the cascoded tail of the ota cell, the sizing search, which holds cm_loop_db, and the loop bench |
+| DR24 | common-mode loop gain held down by the tail | the OTA model predicts cm_loop_db with the cascoded tail in the common-mode half circuit, and tests/test_ota.py `test_cm_loop_matches_ngspice_closely` compares it with the two-port common-mode loop of the sizing deck at tt and ss 125 C within 1 dB (OTA model, section 4); not built yet: the cascoded tail of the ota cell, the sizing search, which holds cm_loop_db, and the loop bench |
 | DR25 | end-of-phase read catching a switching kick | not built yet: the step, loop and integ benches, which read the output 0.1 ns before the falling edge of p2 |
 | DR26 | CMFB static offset in cm_step, CMFB capacitors on the loop | the OTA model counts Cc in the output load, and the sizing deck holds Cc as bench capacitors (tests/test_ota.py `test_loop_matches_ngspice`); not built yet: the cmfb cell with its replica refresh level and small or compensated cmc-side gates, and the loop bench |
 | DR27 | folding-branch current lost to mismatch | the OTA model predicts the sigma of the tail, source and folding-branch currents from the kit's mismatch parameters (tests/test_ota.py `test_threshold_sigma_by_hand`, `test_branch_sigma_by_hand`), and a 40-sample ngspice run outside CI read 8.6 uA against the model's 11.4 uA (OTA model, section 3); not built yet: the sizing search, which keeps the folding-branch current 4 sigma above what the rows need with bias devices of several fingers, and the integ bench for the yield row |
