@@ -603,6 +603,12 @@ CM_NODES = 9
 
 def cm_loop(solution, sizing, switch, frequencies):
     """CMFB loop gain of one half, from injections at cmc and at the output."""
+    loop, _ = two_port(cm_network(solution, sizing, switch, frequencies).y, CM_CMC, CM_OUT)
+    return loop
+
+
+def cm_network(solution, sizing, switch, frequencies):
+    """Common-mode half circuit of the integration phase."""
     points = solution.points
     pair, source, pcascode = points["pair"], points["psource"], points["pcascode"]
     ncascode, sink = points["ncascode"], points["sink"]
@@ -649,8 +655,7 @@ def cm_loop(solution, sizing, switch, frequencies):
     net.capacitance(CM_OUT, CM_CMC, sizing.cc)
     net.capacitance(CM_CMC, None, caps["gate"])
     net.transconductance(None, CM_LOW, CM_CMC, sink["gm"])
-    loop, _ = two_port(net.y, CM_CMC, CM_OUT)
-    return loop
+    return net
 
 
 # ==============================================================================

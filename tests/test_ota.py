@@ -806,3 +806,58 @@ def test_icmr_low_edge_saturates_tail_cascode(tables, corner):
 
     assert headroom(edge) >= ota.SATURATION_MARGIN
     assert headroom(edge - ICMR_WINDOW) < ota.SATURATION_MARGIN
+
+
+# The pair follows the summing node to the tail as a source follower, whose
+# gain is held below one by the body effect.
+@pytest.mark.parametrize("corner", HAND_CORNERS, ids=corner_id)
+def test_tail_follows_summing_node(tables, corner):
+    sizing, result = ota.read(DESIGN), predicted(DESIGN, *corner)
+    net = ota.cm_network(result["solution"], sizing, switches_at(*corner), numpy.array([1e6]))
+    injection = numpy.zeros((1, ota.CM_NODES, 1), dtype=complex)
+    injection[0, ota.CM_SUM, 0] = 1
+    voltages = numpy.linalg.solve(net.y, injection)[0, :, 0]
+
+    pair = result["points"]["pair"]
+    follower = abs(voltages[ota.CM_TAIL] / voltages[ota.CM_SUM])
+    assert follower < 1
+    assert follower == pytest.approx(pair["gm"] / (pair["gm"] + pair["gmbs"]), rel=0.03)
+
+
+# The read is 0.1 ns before p2 falls, 9.7 ns into the phase, and GB_norm is
+# the one whose linear error equals the half circuit's error there.
+def test_gb_norm_from_error_at_the_read(tables):
+    sizing, result = ota.read(DESIGN), predicted(DESIGN, "tt_27c", 1.8)
+    switch = switches_at("tt_27c", 1.8)
+    _, _, _, response = ota.step_system(result["solution"], sizing, switch)
+    read = 1 / (2 * sizing.fs) - 0.3e-9
+    assert ota.READ_EARLY == pytest.approx(0.3e-9, abs=1e-15)
+    error = abs(1 - response(read))
+    assert result["figures"]["gb_norm"] == pytest.approx(-math.log(error) / math.pi, rel=1e-6)
+    assert abs(1 - response(1 / (2 * sizing.fs))) < 0.8 * error
+
+
+# Every device terminal on a node adds its junction and the overlap of its
+# gate edge there, with the gates at AC ground.
+def test_node_capacitances_by_hand(tables):
+    sizing, result = ota.read(DESIGN), predicted(DESIGN, "ss_125c", 1.62)
+    points = result["points"]
+    switch = switches_at("ss_125c", 1.62)
+    caps = ota.capacitances(result["solution"], sizing, switch)
+
+    def part(name, *keys):
+        return sum(points[name][key] for key in keys)
+
+    assert caps["gd"] == pytest.approx(part("pair", "cgd", "ovd"), rel=1e-9, abs=0)
+    assert caps["fold"] == pytest.approx(part("pair", "cdd", "capbd") + part("psource", "cdd", "capbd", "ovd")
+                                         + part("pcascode", "cgs", "capbs", "ovs"), rel=1e-9, abs=0)
+    assert caps["out"] == pytest.approx(part("pcascode", "cdd", "capbd", "ovd")
+                                        + part("ncascode", "cdd", "capbd", "ovd"), rel=1e-9, abs=0)
+    assert caps["low"] == pytest.approx(part("ncascode", "cgs", "capbs", "ovs") + part("sink", "cdd", "capbd", "ovd"),
+                                        rel=1e-9, abs=0)
+    assert caps["gate"] == pytest.approx(part("sink", "cgg", "ovs", "ovd", "ovb"), rel=1e-9, abs=0)
+    assert caps["sum"] == pytest.approx(part("pair", "cgg", "ovs", "ovb") - points["pair"]["cgd"]
+                                        + switch["c_sum"], rel=1e-9, abs=0)
+
+    # About 0.47 fF per 2 um NMOS finger at each gate edge at ss 125 C
+    assert points["pair"]["ovd"] == pytest.approx(16 * 0.4725e-15, rel=0.02)

@@ -89,7 +89,7 @@ The model and its checks were timed on 2026-12-21 on the same machine with
 | `kahsettle ota design/ota.toml --corner ss_125c --vdd 1.62` | 3.5 | 3.1 | one corner with the start of Python and the loading of its tables, no ngspice run |
 | `ota.predict` again in the same process | 0.30 | 0.30 | mean of three calls, tables kept loaded, one BLAS thread |
 | `ngspice -b` of the sizing deck at tt 27 C | 6.0 | 5.8 | op, two ac sweeps, two 12 ns transients and two common-mode ac points |
-| `python3 -m pytest -q tests/test_ota.py` | 32.1 | 32.0 | three sizing decks (tt, ss 125 C, ss 125 C with resistor switches) and about forty model runs, one BLAS thread |
+| `python3 -m pytest -q tests/test_ota.py` | 32.1 | 32.0 | three sizing decks (tt, ss 125 C, ss 125 C with resistor switches) and the model runs of the hand checks, one BLAS thread |
 | `python3 -m pytest -q tests/test_switch_tables.py` | 14.0 | 15.6 | one switch table and one direct operating point |
 
 Loading a corner's tables and their interpolation coefficients costs about
