@@ -22,7 +22,7 @@ The rules are listed in the table below with the part that must keep them.
 | switches bench | The bench samples 0.5 V differential of both signs around the stated input common mode at every corner and compares the transferred charge with Cs times the input to 0.05 %. | review-switch-overdrive |
 
 The hand sizing sets vcmi to 1.30 V, and with the cascoded tail the lower end
-of its input common-mode range reaches 1.245 V at ss, 1.8 V, 125 C (OTA
+of its input common-mode range reaches 1.234 V at ss, 1.8 V, 125 C (OTA
 model, section 3).
 That level lies inside the band from 0.62 V to 1.28 V where a regular
 transmission gate leaves more than 0.05 % of a step after 9.6 ns at ss,

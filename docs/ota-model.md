@@ -132,7 +132,7 @@ same day. Every device is saturated at these six points.
 | noise_uvrms | 26.7 | 33.4 | 22.3 | 22.2 | 32.8 | 33.5 |
 | r_s2s4_worst_ohm | 133 | 218 | 145 | 100 | 168 | 189 |
 | branch_ua | 73.5 | 75.6 | 63.4 | 64.1 | 77.2 | 79.0 |
-| sigma_branch_ua | 11.5 | 9.7 | 12.3 | 12.7 | 10.0 | 9.9 |
+| sigma_branch_ua | 11.45 | 9.68 | 12.26 | 12.65 | 10.02 | 9.86 |
 | idd_ma | 0.441 | 0.451 | 0.409 | 0.411 | 0.455 | 0.460 |
 
 The falling edge is the slow one at every corner, because the folding-branch
@@ -153,7 +153,7 @@ model. The standard error of a 40-sample deviation is about 11 %.
 |---------|------|------|------|------|
 | tail | 216.7 | 215.2 | 10.4 | 12.4 |
 | source, one side | 181.8 | 180.3 | 13.8 | 12.6 |
-| folding branch, one side | 73.5 | 72.7 | 11.4 | 8.6 |
+| folding branch, one side | 73.5 | 72.7 | 11.45 | 8.6 |
 
 The model reads the folding-branch sigma 33 % high, so the 4-sigma rule of
 the search will be conservative with it. The two sides' branch currents
@@ -227,8 +227,9 @@ The model covers the integration phase with p2 held, at the five table
 corners and at either supply. It leaves out the following:
 
 - the sampling phase, the bootstrap circuits and the charge the switches inject;
-- slewing beyond the single-pole settling relations of the settling model, and
-  the common-mode disturbance of unequal edges;
+- slewing beyond the settling model's relations, which take the linear error
+  of the half circuit but treat the slewing part as a single pole, and the
+  common-mode disturbance of unequal edges;
 - the flicker noise and the noise of the bias network and the CMFB;
 - the CMFB's own switches, its static offset and its refresh phase;
 - the CM servo's hold of cmc at every output level in the swing sweep, where
