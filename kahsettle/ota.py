@@ -453,6 +453,7 @@ def capacitances(solution, sizing, switch):
         "low":    ncascode["cgs"] + ncascode["capbs"] + ncascode["ovs"] + sink["cdd"] + sink["capbd"]
                   + sink["ovd"],
         "gate":   sink["cgg"] + sink["ovs"] + sink["ovd"] + sink["ovb"],
+        "load":   sizing.cl,
     }
 
 
@@ -485,8 +486,7 @@ class Network:
 
 def half_circuit(solution, sizing, switch, omega):
     points = solution.points
-    pair, source, pcascode = points["pair"], points["psource"], points["pcascode"]
-    ncascode, sink = points["ncascode"], points["sink"]
+    pair = points["pair"]
     caps = capacitances(solution, sizing, switch)
     net = Network(6, omega)
 
@@ -500,19 +500,27 @@ def half_circuit(solution, sizing, switch, omega):
     net.capacitance(BOTTOM, None, caps["bottom"])
 
     net.transconductance(None, FOLD, SUM, pair["gm"])
-    net.admittance(FOLD, None, pair["gds"] + source["gds"])
-    net.capacitance(FOLD, None, caps["fold"])
-
-    net.transconductance(OUT, FOLD, FOLD, pcascode["gm"] + pcascode["gmbs"])
-    net.admittance(FOLD, OUT, pcascode["gds"])
-
-    net.transconductance(LOW, OUT, LOW, -(ncascode["gm"] + ncascode["gmbs"]))
-    net.admittance(OUT, LOW, ncascode["gds"])
-    net.admittance(LOW, None, sink["gds"])
-    net.capacitance(LOW, None, caps["low"])
-
-    net.capacitance(OUT, None, sizing.cl + sizing.cc + caps["out"])
+    net.admittance(FOLD, None, pair["gds"])
+    output_branch(net, FOLD, OUT, LOW, points, caps)
+    net.capacitance(OUT, None, sizing.cc)
     return net.y
+
+
+def output_branch(net, fold, out, low, points, caps):
+    """Source, cascodes and sink of one output, with the load CL."""
+    source, pcascode = points["psource"], points["pcascode"]
+    ncascode, sink = points["ncascode"], points["sink"]
+    net.admittance(fold, None, source["gds"])
+    net.capacitance(fold, None, caps["fold"])
+
+    net.transconductance(out, fold, fold, pcascode["gm"] + pcascode["gmbs"])
+    net.admittance(fold, out, pcascode["gds"])
+
+    net.transconductance(low, out, low, -(ncascode["gm"] + ncascode["gmbs"]))
+    net.admittance(out, low, ncascode["gds"])
+    net.admittance(low, None, sink["gds"])
+    net.capacitance(low, None, caps["low"])
+    net.capacitance(out, None, caps["load"] + caps["out"])
 
 
 def step_system(solution, sizing, switch):
@@ -610,8 +618,7 @@ def cm_loop(solution, sizing, switch, frequencies):
 def cm_network(solution, sizing, switch, frequencies):
     """Common-mode half circuit of the integration phase."""
     points = solution.points
-    pair, source, pcascode = points["pair"], points["psource"], points["pcascode"]
-    ncascode, sink = points["ncascode"], points["sink"]
+    pair, sink = points["pair"], points["sink"]
     tail, tail_cascode = points["tail"], points["tail_cascode"]
     caps = capacitances(solution, sizing, switch)
     omega = 2 * math.pi * numpy.asarray(frequencies, dtype=float)
@@ -641,15 +648,7 @@ def cm_network(solution, sizing, switch, frequencies):
     net.capacitance(CM_MIDDLE, None, (tail["cdd"] + tail["capbd"] + tail["ovd"] + tail_cascode["cgs"]
                                       + tail_cascode["capbs"] + tail_cascode["ovs"]) / 2)
 
-    net.admittance(CM_FOLD, None, source["gds"])
-    net.capacitance(CM_FOLD, None, caps["fold"])
-    net.transconductance(CM_OUT, CM_FOLD, CM_FOLD, pcascode["gm"] + pcascode["gmbs"])
-    net.admittance(CM_FOLD, CM_OUT, pcascode["gds"])
-    net.transconductance(CM_LOW, CM_OUT, CM_LOW, -(ncascode["gm"] + ncascode["gmbs"]))
-    net.admittance(CM_OUT, CM_LOW, ncascode["gds"])
-    net.admittance(CM_LOW, None, sink["gds"])
-    net.capacitance(CM_LOW, None, caps["low"])
-    net.capacitance(CM_OUT, None, sizing.cl + caps["out"])
+    output_branch(net, CM_FOLD, CM_OUT, CM_LOW, points, caps)
 
     # Sensing capacitor to cmc, which drives the sink gate of this half
     net.capacitance(CM_OUT, CM_CMC, sizing.cc)
