@@ -43,7 +43,9 @@ through the settling model, and writes the first-stage input histogram, the
 ideal SNDR and an SNDR sweep against GB_norm into `build/modulator`.
 `kahsettle gmid` runs the kit's models through ngspice into the gm/ID tables of
 nfet_01v8 and pfet_01v8 and the switch tables, at five corners, in
-`build/gmid`, and `kahsettle lookup` reads one finger from them.
+`build/gmid`, `kahsettle lookup` reads one finger from them, and
+`kahsettle gmid-compare` measures their interpolation error against direct
+ngspice operating points.
 `kahsettle ota` predicts the OTA's figures in the integrator from the sizing in
 `design/ota.toml` and those tables, and calls the settling model for the
 closed-loop load and the settling error. The sizing and the tile maps in
