@@ -79,6 +79,13 @@ tests) took 33.8 s of wall time and 39.1 s of CPU after `make tables`. They
 start one ngspice run, for the direct operating points, and the test of
 `kahsettle gmid --plot` takes about 16 s of that time.
 
+The last `.ci/run` of the issue on a clean clone, with an empty HOME on the
+same 8-core machine, built the 15 tables in 45.7 s of wall time and 267.1 s
+of CPU with 8 jobs, and the whole run took 265.5 s of wall time (414 tests
+passed and 1 was an expected failure, and `signoff run` ended `SIGNOFF
+OPEN`). At that CPU time the tables would take about 2.2 min on 2 cores,
+inside the 3 min of the plan.
+
 ## 5 OTA model and its checks
 
 The model and its checks were timed on 2026-12-21 on the same machine with
