@@ -8,6 +8,8 @@ import re
 import shutil
 import subprocess
 import tempfile
+import zipfile
+import zlib
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
@@ -314,6 +316,18 @@ def build(device_name, corner_name, w, out_dir, kit=KIT, run_root=None):
 # Lookup
 # ==============================================================================
 
+def read_archive(path, label):
+    """Arrays of a table file, which fails on a missing or unreadable file."""
+    path = Path(path)
+    if not path.is_file():
+        raise GmidError(f"no {label} {path}; build it with kahsettle gmid")
+    try:
+        with numpy.load(path, allow_pickle=False) as archive:
+            return {key: archive[key] for key in archive.files}
+    except (OSError, ValueError, EOFError, KeyError, zipfile.BadZipFile, zlib.error) as error:
+        raise GmidError(f"{label} {path} cannot be read ({type(error).__name__}: {error})") from None
+
+
 # Currents and conductances span decades, so they are interpolated in
 # logarithm. Each quantity is a monotone cubic (pchip) along VGS and linear
 # along VDS and VSB. Above VDS = 0.1 V that keeps id and gm within 1 % of a
@@ -349,13 +363,7 @@ class Table:
     @classmethod
     def load(cls, path):
         path = Path(path)
-        if not path.is_file():
-            raise GmidError(f"no table {path}; build it with kahsettle gmid")
-        try:
-            with numpy.load(path, allow_pickle=False) as data:
-                contents = {key: data[key] for key in data.files}
-        except Exception as error:
-            raise GmidError(f"{path} is not a readable table ({type(error).__name__})") from None
+        contents = read_archive(path, "table")
         missing = [key for key in ("l", "vsb", "vds", "vgs", *QUANTITIES, *OVERLAPS,
                                    *(f"meta_{key}" for key in META)) if key not in contents]
         if missing:

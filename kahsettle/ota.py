@@ -256,8 +256,14 @@ class Point:
         return self.headroom >= SATURATION_MARGIN
 
 
+# The solvers clip their trial biases to the table, but a reported operating
+# point must lie inside it, or its figures would be extrapolated.
 def operating_point(corner, group, vgs, vds, vsb):
     table = corner.table(group)
+    for name, value, axis in (("VGS", vgs, table.vgs), ("VDS", vds, table.vds), ("VSB", vsb, table.vsb)):
+        if not axis[0] - 1e-9 <= value <= axis[-1] + 1e-9:
+            raise OtaError(f"group {group.name} sits at {name} = {value:.3f} V at {corner.name}, outside "
+                           f"{axis[0]:g} V to {axis[-1]:g} V of its table")
     values = table.at(group.l, clip(vgs, table.vgs), clip(vds, table.vds), clip(vsb, table.vsb))
     values = {key: float(value) for key, value in values.items()}
     overlap = table.overlap(group.l)

@@ -7,8 +7,6 @@ import numbers
 import os
 import shutil
 import tempfile
-import zipfile
-import zlib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -257,13 +255,7 @@ class SwitchTable:
     @classmethod
     def load(cls, path):
         path = Path(path)
-        if not path.is_file():
-            raise GmidError(f"switch table {path} does not exist")
-        try:
-            with numpy.load(path, allow_pickle=False) as archive:
-                contents = {key: archive[key] for key in archive.files}
-        except (OSError, ValueError, EOFError, KeyError, zipfile.BadZipFile, zlib.error) as error:
-            raise GmidError(f"switch table {path} cannot be read ({error})") from None
+        contents = gmid.read_archive(path, "switch table")
 
         expected = shapes()
         missing = [key for key in [*expected, *(f"meta_{key}" for key in METADATA)] if key not in contents]

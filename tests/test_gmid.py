@@ -359,8 +359,8 @@ def copy_with(contents, folder, **changes):
 
 @pytest.mark.parametrize("case, word", [
     ("missing", "no table"),
-    ("junk", "not a readable table"),
-    ("truncated", "not a readable table"),
+    ("junk", "cannot be read"),
+    ("truncated", "cannot be read"),
     ("no_gm", "lacks gm"),
     ("short_gm", "garbled gm"),
     ("reversed_vgs", "garbled vgs"),

@@ -861,3 +861,13 @@ def test_node_capacitances_by_hand(tables):
 
     # About 0.47 fF per 2 um NMOS finger at each gate edge at ss 125 C
     assert points["pair"]["ovd"] == pytest.approx(16 * 0.4725e-15, rel=0.02)
+
+
+# A vcmi that lifts the tail above the table's 0.8 V of VSB must fail, not
+# give the figures of a clipped bias.
+def test_operating_point_outside_the_table_refused(tables):
+    sizing = dataclasses.replace(ota.read(DESIGN), vcmi=1.75)
+    with pytest.raises(ota.OtaError, match="outside"):
+        ota.predict(sizing, "tt_27c", 1.8, TABLES)
+    result = ota.predict(dataclasses.replace(ota.read(DESIGN), vcmi=1.30), "tt_27c", 1.8, TABLES)
+    assert result["points"]["pair"].vsb < 0.8

@@ -239,7 +239,7 @@ def test_interpolation_error_on_half_grid(table):
 
 def test_load_refuses_missing_table(tmp_path):
     path = tmp_path / "switch_none.npz"
-    with pytest.raises(GmidError, match="does not exist") as caught:
+    with pytest.raises(GmidError, match="no switch table") as caught:
         SwitchTable.load(path)
     assert str(path) in str(caught.value)
 
