@@ -11,15 +11,21 @@ SIGNOFF   ?= signoff
 KAHSETTLE  = $(PYTHON) -m kahsettle
 CONFIG     = signoff/integrator.toml
 
-CELLS  = pair caps
-MAPS   = $(CELLS:%=design/%.tiles)
-GDS    = $(CELLS:%=build/gds/%.gds)
-SPICE  = $(CELLS:%=build/spice/%.spice)
-LEAVES = build/leaf/.stamp
-TABLES = build/gmid/.stamp
-TOOL   = $(wildcard kahsettle/*.py)
+# Cells with a layout, arrays whose maps follow the sizing, composite cells
+CELLS     = pair caps
+ARRAYS    = pair tailstack pstack nstack nbias pbias switches
+FLOORS    = ota integrator
 
-.PHONY: all build leaves maps study tables model signoff check clean
+GENERATED = $(ARRAYS:%=design/%.tiles)
+MAPS      = $(GENERATED) design/caps.tiles
+LAYOUTS   = $(CELLS:%=design/%.tiles)
+GDS       = $(CELLS:%=build/gds/%.gds)
+SPICE     = $(CELLS:%=build/spice/%.spice) build/spice/switches.spice $(FLOORS:%=build/spice/%.spice)
+LEAVES    = build/leaf/.stamp
+TABLES    = build/gmid/.stamp
+TOOL      = $(wildcard kahsettle/*.py)
+
+.PHONY: all build leaves maps search study tables model signoff check clean
 
 all: study model signoff
 
@@ -29,10 +35,16 @@ build: maps $(GDS) $(SPICE)
 # Leaves, layouts and netlists
 # ==============================================================================
 
+$(GENERATED) &: design/ota.toml kahsettle/maps.py kahsettle/tiles.py
+	$(KAHSETTLE) maps --out design
+
+maps: $(MAPS)
+	$(KAHSETTLE) check-maps $(MAPS)
+
 leaves: $(LEAVES)
 
-$(LEAVES): $(MAPS) design/ota.toml magic/leaf.tcl $(TOOL)
-	$(KAHSETTLE) leaves $(MAPS) --out build/leaf
+$(LEAVES): $(LAYOUTS) design/ota.toml magic/leaf.tcl $(TOOL)
+	$(KAHSETTLE) leaves $(LAYOUTS) --out build/leaf
 	touch $@
 
 build/gds/%.gds: design/%.tiles design/ota.toml $(LEAVES) $(TOOL)
@@ -41,8 +53,9 @@ build/gds/%.gds: design/%.tiles design/ota.toml $(LEAVES) $(TOOL)
 build/spice/%.spice: design/%.tiles design/ota.toml $(TOOL)
 	$(KAHSETTLE) spice $< --out $@
 
-maps:
-	$(KAHSETTLE) check-maps $(MAPS)
+# A composite netlist holds every subcircuit below it
+build/spice/%.spice: design/%.floor $(MAPS) $(wildcard design/*.floor) design/ota.toml $(TOOL)
+	$(KAHSETTLE) spice $< --out $@
 
 # ==============================================================================
 # Settling and modulator studies
@@ -67,7 +80,7 @@ $(TABLES): kahsettle/gmid.py kahsettle/switch_tables.py $(wildcard benches/gmid/
 	touch $@
 
 # ==============================================================================
-# OTA model at the table corners
+# OTA model at the table corners, sizing search
 # ==============================================================================
 
 POINTS = tt_27c:1.8 ss_125c:1.62 ss_m40c:1.62 ff_m40c:1.62 ff_125c:1.62
@@ -79,6 +92,10 @@ model: $(TABLES) design/ota.toml $(TOOL)
 	    $(KAHSETTLE) ota design/ota.toml --corner $$corner --vdd $$vdd > build/ota/$$corner.txt || exit 1; \
 	    grep -E '^(gain_db|ugf_mhz|settle_pct|swing_vpp|idd_ma) ' build/ota/$$corner.txt | sed "s/^/$$corner  /"; \
 	done
+
+# The search rewrites design/ota.toml, and make then carries it to the maps
+search: $(TABLES)
+	$(KAHSETTLE) search --out design/ota.toml
 
 # ==============================================================================
 # Sign-off and tests

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy
 
-from . import gmid, modulator, netlist, ota, place, settling, tiles
+from . import assemble, gmid, maps, modulator, netlist, ota, place, search, settling, tiles
 
 
 def leaves(args):
@@ -66,6 +66,11 @@ def gds(args):
 
 
 def spice(args):
+    if Path(args.map).suffix == ".floor":
+        floor = assemble.read(args.map, args.sizing)
+        assemble.write(floor, args.out)
+        print(f"{floor.cell}: {args.out}, {len(assemble.below(floor)) + 1} subcircuits")
+        return
     tilemap = tiles.read(args.map, args.sizing)
     netlist.write(tilemap, args.out)
     print(f"{tilemap.cell}: {args.out}")
@@ -74,8 +79,16 @@ def spice(args):
 def check(args):
     for path in args.maps:
         tilemap = tiles.read(path, args.sizing)
-        tiles.check_centroid(tilemap)
-        print(f"{tilemap.cell}: common centroid holds for {', '.join(sorted(tiles.centroids(tilemap)))}")
+        held = sorted(tiles.check_centroid(tilemap))
+        exempt = sorted(set(tiles.centroids(tilemap)) - set(held))
+        print(f"{tilemap.cell}: common centroid holds for {', '.join(held)}"
+              + (f" ({', '.join(exempt)} exempt)" if exempt else ""))
+
+
+def write_maps(args):
+    for path in maps.write(args.sizing, args.out, args.arrays or maps.NAMES):
+        tilemap = tiles.read(path, args.sizing)
+        print(f"{tilemap.cell}: {path}, {len(tilemap.rows)} rows of {len(tilemap.rows[0])} tiles")
 
 
 def settling_study(args):
@@ -187,6 +200,25 @@ def ota_figures(args):
         print(f"out of saturation at {args.corner}, {args.vdd:g} V: {', '.join(outside)}")
 
 
+def sizing_search(args):
+    jobs = min(len(os.sched_getaffinity(0)), len(search.POINTS)) if args.jobs is None else args.jobs
+    if jobs < 1:
+        raise search.SearchError(f"--jobs must be at least 1, got {jobs}")
+    wall, cpu = time.perf_counter(), gmid.cpu_seconds()
+    result = search.search(trials=args.trials, seed=args.seed, tables_dir=args.tables, jobs=jobs)
+    command = f"kahsettle search --seed {args.seed} --trials {args.trials}"
+    search.write(result, args.out, args.seed, args.trials, command)
+    figures = result.outcome.figures
+    print(f"trial {result.trial} of {args.trials} ({result.feasible} met every margin): "
+          f"idd {result.outcome.idd_ma:.4f} mA at the worst point")
+    for name, (sense, bound) in search.MARGINS.items():
+        point, value = search.worst({key: values for key, values in figures.items()
+                                     if not key[2] and name in values}, name, sense)
+        print(f"  {name:<13s} {value:10.4g}  {sense} {bound:g}  at {search.point_name(*point[:2])}")
+    print(f"wrote {args.out} in {time.perf_counter() - wall:.1f} s wall, {gmid.cpu_seconds() - cpu:.1f} s CPU "
+          f"with {jobs} job{'s' if jobs > 1 else ''}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kahsettle")
     parser.add_argument("--sizing", default="design/ota.toml")
@@ -205,14 +237,19 @@ def main(argv=None):
     command.add_argument("--out", required=True)
     command.set_defaults(run=gds)
 
-    command = commands.add_parser("spice", help="write the schematic of one tile map")
-    command.add_argument("map")
+    command = commands.add_parser("spice", help="write the schematic of a tile map or a floor plan")
+    command.add_argument("map", help="design/CELL.tiles or design/CELL.floor")
     command.add_argument("--out", required=True)
     command.set_defaults(run=spice)
 
     command = commands.add_parser("check-maps", help="common-centroid check of tile maps")
     command.add_argument("maps", nargs="+")
     command.set_defaults(run=check)
+
+    command = commands.add_parser("maps", help="tile maps of the OTA arrays and switches from the sizing")
+    command.add_argument("arrays", nargs="*", metavar="ARRAY", help=f"some of {', '.join(maps.NAMES)}")
+    command.add_argument("--out", default="design")
+    command.set_defaults(run=write_maps)
 
     command = commands.add_parser("settling", help="required GB_norm against integrator input level")
     command.add_argument("--out", default="build/settling")
@@ -271,11 +308,19 @@ def main(argv=None):
     command.add_argument("--kit", default=gmid.KIT)
     command.set_defaults(run=ota_figures)
 
+    command = commands.add_parser("search", help="sizing search of the OTA and its switches")
+    command.add_argument("--out", default="design/ota.toml")
+    command.add_argument("--trials", type=int, default=search.TRIALS)
+    command.add_argument("--seed", type=int, default=search.SEED)
+    command.add_argument("--tables", default="build/gmid")
+    command.add_argument("--jobs", type=int, help="parallel model runs (default: CPUs available)")
+    command.set_defaults(run=sizing_search)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
     except (tiles.TileError, settling.SettlingError, modulator.ModulatorError, gmid.GmidError,
-            ota.OtaError) as error:
+            ota.OtaError, search.SearchError) as error:
         print(f"kahsettle: {error}", file=sys.stderr)
         return 1
     return 0

@@ -339,8 +339,14 @@ LENGTH_TOLERANCE = 1e-6
 META = ("device", "model", "corner", "kit", "temp", "process", "w", "ngspice", "deck", "diffusion")
 
 
+# numpy.minimum and numpy.maximum in place of numpy.clip, which costs several
+# times more on the short arrays of the model's solvers
+NEIGHBOUR_BULK = numpy.array([[0], [0], [1], [1]])
+NEIGHBOUR_DRAIN = numpy.array([[0], [1], [0], [1]])
+
+
 def bracket(axis, values):
-    index = numpy.clip(numpy.searchsorted(axis, values, side="right") - 1, 0, axis.size - 2)
+    index = numpy.minimum(numpy.maximum(numpy.searchsorted(axis, values, side="right") - 1, 0), axis.size - 2)
     return index, (values - axis[index]) / (axis[index + 1] - axis[index])
 
 
@@ -415,9 +421,12 @@ class Table:
 
     def inside(self, name, values, axis):
         values = numpy.asarray(values, dtype=float)
+        low, high = axis[0], axis[-1]
+        least, greatest = values.min(), values.max()
+        if least >= low and greatest <= high:
+            return values
         if not numpy.all(numpy.isfinite(values)):
             raise GmidError(f"{name} must be finite")
-        low, high = axis[0], axis[-1]
         if numpy.any(values < low - 1e-9) or numpy.any(values > high + 1e-9):
             bad = values[(values < low - 1e-9) | (values > high + 1e-9)].flat[0]
             sense = ", magnitudes for PMOS" if self.device.sign < 0 else ""
@@ -440,13 +449,13 @@ class Table:
         offset = vgs - self.vgs[gate]
         drain, drain_weight = bracket(self.vds, vds)
         bulk, bulk_weight = bracket(self.vsb, vsb)
-        result = 0.0
-        for bulk_step, bulk_share in ((0, 1 - bulk_weight), (1, bulk_weight)):
-            for drain_step, drain_share in ((0, 1 - drain_weight), (1, drain_weight)):
-                cell = poly[:, gate, bulk + bulk_step, drain + drain_step]
-                value = ((cell[0] * offset + cell[1]) * offset + cell[2]) * offset + cell[3]
-                result = result + bulk_share * drain_share * value
-        return result
+
+        # The four neighbours in VSB and VDS in one gather
+        cell = poly[:, gate, bulk + NEIGHBOUR_BULK, drain + NEIGHBOUR_DRAIN]
+        value = ((cell[0] * offset + cell[1]) * offset + cell[2]) * offset + cell[3]
+        bulk_share = numpy.where(NEIGHBOUR_BULK, bulk_weight, 1 - bulk_weight)
+        drain_share = numpy.where(NEIGHBOUR_DRAIN, drain_weight, 1 - drain_weight)
+        return (bulk_share * drain_share * value).sum(axis=0)
 
     # --------------------------------------------------------------------------
     # Operating point of one finger

@@ -5,29 +5,53 @@
 import os
 from pathlib import Path
 
+from . import gmid
 from .tiles import DEVICES, TileError
 
 
-def lines(tilemap):
+def banner(name, source, writer="netlist"):
     yield "* " + "-" * 78
-    yield f"* {tilemap.cell}.spice   written by kahsettle netlist from {tilemap.path.name}"
+    yield f"* {name}.spice   written by kahsettle {writer} from {source}"
     yield "* " + "-" * 78
     yield ""
+
+
+def lines(tilemap):
+    yield from banner(tilemap.cell, tilemap.path.name)
+    yield from subcircuit(tilemap)
+
+
+def subcircuit(tilemap):
     yield f".subckt {tilemap.cell} {' '.join(tilemap.ports)}"
     for row, column, unit in sorted(tilemap.units(), key=lambda item: (item[0], item[1])):
         terminals = DEVICES[unit.device][1]
         nets = " ".join(unit.nets[terminal] for terminal in terminals)
-        yield f"X{unit.letter}_{row}_{column} {nets} {unit.device} w={unit.w:g} l={unit.l:g}"
+        yield f"X{unit.letter}_{row}_{column} {nets} {unit.device} w={unit.w:g} l={unit.l:g}{junctions(unit)}"
     yield f".ends {tilemap.cell}"
 
 
+# The kit's wrapper takes no junction without these, so a schematic would
+# leave out the drain and source capacitance that the tables and the model count.
+def junctions(unit):
+    if DEVICES[unit.device][0] != "mos":
+        return ""
+    area = gmid.DIFFUSION_UM * unit.w
+    perimeter = 2 * (unit.w + gmid.DIFFUSION_UM)
+    return f" ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}"
+
+
 def write(tilemap, out_path):
+    write_checked(lines(tilemap), out_path, lambda path: check(tilemap, path))
+
+
+def write_checked(text_lines, out_path, check_written):
+    """Writes beside the target and replaces it only once the check passes."""
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
     partial = out_path.with_name(f".{out_path.name}.partial")
     try:
-        partial.write_text("\n".join(lines(tilemap)) + "\n")
-        check(tilemap, partial)
+        partial.write_text("\n".join(text_lines) + "\n")
+        check_written(partial)
         os.replace(partial, out_path)
     finally:
         if partial.exists():

@@ -46,7 +46,11 @@ DAC_SWING = 0.25
 SUPPLIES = (1.62, 1.8)
 
 BISECTIONS = 48
-GATE_STEP = 0.002
+NODE_BISECTIONS = 24
+
+# Fixed-point solutions stop once no node moves by more than this
+CONVERGED = 1e-7
+GATE_STEP = 0.01
 
 # Small-signal DAC step of the half circuit
 STEP_RESOLUTION = 0.1e-9
@@ -167,6 +171,14 @@ def read(path):
     for name in ("s1", "s2", "s3", "s4"):
         entry = section(switches, name, path)
         switch_fingers[name] = positive(f"switches.{name}.fingers", entry.get("fingers"), integer=True)
+
+        # The model reads the switches from the switch tables, so a sizing
+        # may only name the finger that the tables hold
+        boot = switch_tables.SWITCHES["boot"]
+        for key, held in (("device", boot.device), ("w_finger_um", boot.w), ("l_um", boot.l)):
+            if key in entry and entry[key] != held:
+                raise OtaError(f"{path}: switches.{name}.{key} is {entry[key]!r}, but the switch tables hold "
+                               f"{held!r}")
     boost = value(switches, "boost", "switches.boost")
     if not 0.85 <= boost <= 1.0:
         raise OtaError(f"{path}: switches.boost {boost} lies outside 0.85 to 1.0 of VDD")
@@ -272,7 +284,7 @@ def operating_point(corner, group, vgs, vds, vsb):
 
 
 def clip(value, axis):
-    return numpy.clip(value, axis[0], axis[-1])
+    return numpy.minimum(numpy.maximum(value, axis[0]), axis[-1])
 
 
 def current(corner, group, vgs, vds, vsb):
@@ -283,6 +295,9 @@ def current(corner, group, vgs, vds, vsb):
 
 def gate_voltage(corner, group, total, vds, vsb, diode=False):
     """VGS that carries a group current, at a given VDS or as a diode."""
+    if not total > 0:
+        raise OtaError(f"group {group.name} is asked for {total * 1e6:.1f} uA at {corner.name}, and no VGS "
+                       f"carries a current that is not positive")
     table = corner.table(group)
     vgs = numpy.arange(table.vgs[0], table.vgs[-1] + GATE_STEP / 2, GATE_STEP)
     flow = current(corner, group, vgs, vgs if diode else vds, vsb)
@@ -322,14 +337,18 @@ def solve_bias(corner, sizing):
         vsg = 0.9
         for _ in range(6):
             total = float(current(corner, groups[sink], vbn, vdd - vsg, 0.0))
-            vsg = float(gate_voltage(corner, groups[diode], total, None, 0.0, diode=True))
+            vsg, last = float(gate_voltage(corner, groups[diode], total, None, 0.0, diode=True)), vsg
+            if abs(vsg - last) < CONVERGED:
+                break
         return vsg, total
 
     def ndiode(source, diode, vbp):
         vgs = 0.8
         for _ in range(6):
             total = float(current(corner, groups[source], vdd - vbp, vdd - vgs, 0.0))
-            vgs = float(gate_voltage(corner, groups[diode], total, None, 0.0, diode=True))
+            vgs, last = float(gate_voltage(corner, groups[diode], total, None, 0.0, diode=True)), vgs
+            if abs(vgs - last) < CONVERGED:
+                break
         return vgs, total
 
     vsg_p, i_p = pdiode("pbias_sink", "pbias")
@@ -352,6 +371,14 @@ class Solution:
     points: dict
 
 
+def folding_branch(corner, source_current, tail_current):
+    branch = source_current - tail_current / 2
+    if branch <= 0:
+        raise OtaError(f"the folding branch carries no current at {corner.name}: the sources give "
+                       f"{source_current * 1e6:.1f} uA against half the tail, {tail_current * 5e5:.1f} uA")
+    return branch
+
+
 def solve(corner, sizing, bias):
     """Operating point with zero differential output and the output CM at vcm."""
     groups, vdd, vcm, vcmi = sizing.groups, corner.vdd, sizing.vcm, sizing.vcmi
@@ -359,23 +386,26 @@ def solve(corner, sizing, bias):
     for _ in range(8):
         tail_current = float(current(corner, groups["tail"], bias.vbn, middle, 0.0))
         source_current = float(current(corner, groups["psource"], vdd - bias.vbp, vdd - fold, 0.0))
-        branch = source_current - tail_current / 2
-        if branch <= 0:
-            raise OtaError(f"the folding branch carries no current at {corner.name}: the sources give "
-                           f"{source_current * 1e6:.1f} uA against half the tail, {tail_current * 5e5:.1f} uA")
+        branch = folding_branch(corner, source_current, tail_current)
         vsg_cascode = float(gate_voltage(corner, groups["pcascode"], branch, fold - vcm, vdd - fold))
-        fold = min(bias.vbpc + vsg_cascode, vdd)
-        vgs_pair = float(gate_voltage(corner, groups["pair"], tail_current / 2, fold - tail, tail))
-        tail = vcmi - vgs_pair
-        vgs_tail_cascode = float(gate_voltage(corner, groups["tail_cascode"], tail_current, tail - middle, middle))
-        middle = max(bias.vbnct - vgs_tail_cascode, 0.0)
+        new_fold = min(bias.vbpc + vsg_cascode, vdd)
+        vgs_pair = float(gate_voltage(corner, groups["pair"], tail_current / 2, new_fold - tail, tail))
+        new_tail = vcmi - vgs_pair
+        vgs_tail_cascode = float(gate_voltage(corner, groups["tail_cascode"], tail_current, new_tail - middle,
+                                              middle))
+        last, (fold, tail, middle) = (fold, tail, middle), (new_fold, new_tail,
+                                                            max(bias.vbnct - vgs_tail_cascode, 0.0))
+        if max(abs(new - old) for new, old in zip((fold, tail, middle), last)) < CONVERGED:
+            break
     tail_current = float(current(corner, groups["tail"], bias.vbn, middle, 0.0))
     source_current = float(current(corner, groups["psource"], vdd - bias.vbp, vdd - fold, 0.0))
-    branch = source_current - tail_current / 2
+    branch = folding_branch(corner, source_current, tail_current)
     low = 0.2
     for _ in range(6):
         vgs_cascode = float(gate_voltage(corner, groups["ncascode"], branch, vcm - low, low))
-        low = max(bias.vbnc - vgs_cascode, 0.0)
+        low, last = max(bias.vbnc - vgs_cascode, 0.0), low
+        if abs(low - last) < CONVERGED:
+            break
     cmc = float(gate_voltage(corner, groups["sink"], branch, low, 0.0))
 
     nodes = {"fold": fold, "tail": tail, "middle": middle, "low": low}
@@ -670,7 +700,7 @@ def cm_network(solution, sizing, switch, frequencies):
 def lower_current(corner, sizing, solution, out):
     groups, bias = sizing.groups, solution.bias
     low, high = numpy.zeros_like(out), numpy.minimum(out, corner.table(groups["ncascode"]).vsb[-1])
-    for _ in range(BISECTIONS):
+    for _ in range(NODE_BISECTIONS):
         node = (low + high) / 2
         cascode = current(corner, groups["ncascode"], bias.vbnc - node, out - node, node)
         sink = current(corner, groups["sink"], solution.cmc, node, 0.0)
@@ -684,7 +714,7 @@ def fold_voltage(corner, sizing, solution, out, total):
     groups, bias, vdd = sizing.groups, solution.bias, corner.vdd
     low = numpy.maximum(out, vdd - corner.table(groups["pcascode"]).vsb[-1])
     high = numpy.full_like(out, vdd)
-    for _ in range(BISECTIONS):
+    for _ in range(NODE_BISECTIONS):
         node = (low + high) / 2
         flow = current(corner, groups["pcascode"], node - bias.vbpc, node - out, vdd - node)
         high = numpy.where(flow > total, node, high)
@@ -720,8 +750,10 @@ def side_gain(corner, sizing, solution, out):
 def swing(corner, sizing, solution):
     limit = 2 * min(corner.vdd - sizing.vcm, sizing.vcm)
     vod = numpy.arange(0, limit, SWING_STEP)
-    gain = (side_gain(corner, sizing, solution, sizing.vcm + vod / 2)
-            + side_gain(corner, sizing, solution, sizing.vcm - vod / 2)) / 2
+
+    # Both sides in one vector, because each table lookup costs more than its length
+    both = side_gain(corner, sizing, solution, numpy.concatenate([sizing.vcm + vod / 2, sizing.vcm - vod / 2]))
+    gain = (both[:vod.size] + both[vod.size:]) / 2
     fallen = numpy.flatnonzero(gain < SWING_DROP * gain[0])
     if not fallen.size:
         raise OtaError(f"the incremental gain never falls by 6 dB within {limit:g} V at {corner.name}")
@@ -785,7 +817,8 @@ def branch_sigmas(corner, sizing, solution, kit):
 # Figures
 # ==============================================================================
 
-def predict(sizing, corner_name, vdd, tables_dir="build/gmid", kit=gmid.KIT):
+def predict(sizing, corner_name, vdd, tables_dir="build/gmid", kit=gmid.KIT, with_swing=True):
+    """Figures of a sizing at one corner; with_swing=False leaves out the swing, the costliest figure."""
     gmid.library(kit)
     corner = Corner(corner_name, vdd, tables_dir, sizing, kit)
     bias = solve_bias(corner, sizing)
@@ -835,7 +868,7 @@ def predict(sizing, corner_name, vdd, tables_dir="build/gmid", kit=gmid.KIT):
     _, scale = settling.finite_gain(gain, sizing.cs / sizing.ci, beta)
     settle = dynamic + (1 - float(scale))
 
-    swing_vpp, _ = swing(corner, sizing, solution)
+    swing_vpp = swing(corner, sizing, solution)[0] if with_swing else None
     cm = cm_loop(solution, sizing, switch, numpy.array([CM_FREQUENCY]))
     cm_curve = cm_loop(solution, sizing, switch, FREQUENCIES)
     cm_ugf, cm_pm = crossing(FREQUENCIES, cm_curve)
@@ -876,7 +909,7 @@ def predict(sizing, corner_name, vdd, tables_dir="build/gmid", kit=gmid.KIT):
         "sr_fall_vus":      sr_fall * 1e-6,
         "veff_mv":          min(veff_rise, veff_fall) * 1e3,
         "settle_pct":       100 * settle,
-        "swing_vpp":        swing_vpp,
+        **({"swing_vpp": swing_vpp} if with_swing else {}),
         "icmr_low_v":       icmr_low,
         "icmr_high_v":      icmr_high,
         "noise_uvrms":      noise * 1e6,
@@ -1010,3 +1043,16 @@ def sizing_deck(sizing, corner_name, vdd, kit=gmid.KIT, resistors=None):
         process=process, temp=f"{temp:g}", vdd=f"{vdd:g}", iref=f"{sizing.iref:g}", vcmi=f"{sizing.vcmi:g}",
         vcm=f"{sizing.vcm:g}", step_half=STEP / 2, cs=f"{sizing.cs:g}", ci=f"{sizing.ci:g}", cl=f"{sizing.cl:g}",
         cc=f"{sizing.cc:g}", cmc_start=0.7, bias=bias_lines, core=core_lines, switches=switch_lines)
+
+
+def held_step_deck(sizing, corner_name, vdd, netlist, kit=gmid.KIT):
+    """Held-phase DAC step of the integrator schematic, the bootstrapped gates boost x VDD above their levels."""
+    process, temp = gmid.corner(corner_name)
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(BENCHES), undefined=jinja2.StrictUndefined,
+                                     keep_trailing_newline=True)
+    return environment.get_template("held_step.sp.j2").render(
+        title=f"integrator schematic, held DAC step {corner_name} vdd={vdd:g}", library=gmid.library(kit),
+        process=process, temp=f"{temp:g}", netlist=Path(netlist).resolve(), vdd=f"{vdd:g}",
+        iref=f"{sizing.iref:g}", vcmi=f"{sizing.vcmi:g}", vcm=f"{sizing.vcm:g}", step_half=STEP / 2,
+        gate_top=f"{sizing.vcmi + sizing.boost * vdd:.4g}", gate_bottom=f"{sizing.vcm + sizing.boost * vdd:.4g}",
+        cl=f"{sizing.cl:g}", cc=f"{sizing.cc:g}")

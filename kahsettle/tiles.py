@@ -9,11 +9,20 @@ from dataclasses import dataclass, field
 from fractions import Fraction
 from pathlib import Path
 
+PREFIX = "sky130_fd_pr__"
 DEVICES = {
-    "sky130_fd_pr__nfet_01v8":     ("mos", ("d", "g", "s", "b")),
-    "sky130_fd_pr__pfet_01v8":     ("mos", ("d", "g", "s", "b")),
-    "sky130_fd_pr__cap_mim_m3_1":  ("mim", ("top", "bot")),
+    "sky130_fd_pr__nfet_01v8":      ("mos", ("d", "g", "s", "b")),
+    "sky130_fd_pr__pfet_01v8":      ("mos", ("d", "g", "s", "b")),
+    "sky130_fd_pr__nfet_01v8_lvt":  ("mos", ("d", "g", "s", "b")),
+    "sky130_fd_pr__pfet_01v8_lvt":  ("mos", ("d", "g", "s", "b")),
+    "sky130_fd_pr__cap_mim_m3_1":   ("mim", ("top", "bot")),
 }
+
+# LVT devices are allowed in the switches and the CMFB only
+LVT_DEVICES = ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt")
+LVT_CELLS   = ("switches", "cmfb")
+
+HEADER_KEYS = ("cell", "style", "kit", "ports", "nets", "ring", "order", "centroid")
 RINGS = ("ptap", "ntap")
 STYLES = ("mos", "mim")
 NET_NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
@@ -55,6 +64,14 @@ class TileMap:
     rows: list
     sizes: dict = field(default_factory=dict)
     order: list = field(default_factory=list)
+    centroid: list = field(default_factory=list)
+
+    # letters held to the array centre, every device unless the map names them
+    @property
+    def held(self):
+        if self.centroid:
+            return list(self.centroid)
+        return [letter for letter, unit in self.legend.items() if not unit.dummy]
 
     # the first text row is the top row of the layout
     def units(self):
@@ -100,9 +117,18 @@ def read_sizing(path):
         raise TileError(f"{path}: not valid TOML ({error})") from None
 
 
+# Size groups may sit in tables of their own, so bias.reference names
+# reference under [bias].
+def size_group(sizing, name):
+    group = sizing
+    for part in name.split("."):
+        group = group.get(part) if isinstance(group, dict) else None
+    return group if isinstance(group, dict) else None
+
+
 def unit_size(sizing, name, kind, where):
-    group = sizing.get(name)
-    if not isinstance(group, dict):
+    group = size_group(sizing, name)
+    if group is None:
         raise TileError(f"{where}: size group [{name}] is not in design/ota.toml")
     keys = ("w_finger_um", "l_um") if kind == "mos" else ("unit_w_um", "unit_l_um")
     values = []
@@ -138,7 +164,7 @@ def read(path, sizing_path="design/ota.toml"):
             continue
         if section == "header":
             key, _, value = line.partition(" ")
-            if key not in ("cell", "style", "kit", "ports", "nets", "ring", "order"):
+            if key not in HEADER_KEYS:
                 raise TileError(f"{where}: unknown header key {key!r}")
             if key == "ring":
                 header.setdefault("ring", []).append((value.split(), where))
@@ -187,9 +213,20 @@ def read(path, sizing_path="design/ota.toml"):
 
     legend = {}
     for words, where in legend_lines:
-        legend_entry(words, where, style, sizing, ports + nets, legend)
+        legend_entry(words, where, cell, style, sizing, ports + nets, legend)
     if not legend:
         raise TileError(f"{path}: legend is empty")
+
+    centroid, where = header.get("centroid", ([], None))
+    if where and not centroid:
+        raise TileError(f"{where}: centroid names no letter")
+    for letter in centroid:
+        if letter not in legend:
+            raise TileError(f"{where}: centroid names {letter!r}, which is not in the legend")
+        if legend[letter].dummy:
+            raise TileError(f"{where}: centroid names {letter}, which is a dummy")
+    if len(set(centroid)) != len(centroid):
+        raise TileError(f"{where}: centroid names a letter twice")
 
     if not map_lines:
         raise TileError(f"{path}: map is empty")
@@ -212,7 +249,7 @@ def read(path, sizing_path="design/ota.toml"):
         if letter not in placed:
             raise TileError(f"{path}: legend letter {letter} is never placed")
 
-    tilemap = TileMap(path, cell, style, kit, ports, nets, rings, legend, rows, sizing, order)
+    tilemap = TileMap(path, cell, style, kit, ports, nets, rings, legend, rows, sizing, order, centroid)
     check_counts(tilemap)
     return tilemap
 
@@ -225,7 +262,7 @@ def check_counts(tilemap):
             placed.setdefault(unit.size, {}).setdefault(unit.letter, 0)
             placed[unit.size][unit.letter] += 1
     for size, letters in placed.items():
-        group = tilemap.sizes[size]
+        group = size_group(tilemap.sizes, size)
         stated = group.get("fingers", group.get("units"))
         if stated is None:
             continue
@@ -242,7 +279,7 @@ def single(entry, key):
     return words[0]
 
 
-def legend_entry(words, where, style, sizing, declared, legend):
+def legend_entry(words, where, cell, style, sizing, declared, legend):
     if len(words) < 3:
         raise TileError(f"{where}: a legend line is 'LETTER DEVICE SIZE TERMINAL=NET ...'")
     letter, device, size = words[:3]
@@ -252,6 +289,9 @@ def legend_entry(words, where, style, sizing, declared, legend):
         raise TileError(f"{where}: letter {letter} is defined twice")
     if device not in DEVICES:
         raise TileError(f"{where}: device {device} is not one this project may use")
+    if device in LVT_DEVICES and cell not in LVT_CELLS:
+        raise TileError(f"{where}: device {device} is not one this project may use in cell {cell} "
+                        f"(LVT only in {' and '.join(LVT_CELLS)})")
     kind, terminals = DEVICES[device]
     if kind != style:
         raise TileError(f"{where}: a {kind} device in a {style} array")
@@ -269,6 +309,9 @@ def legend_entry(words, where, style, sizing, declared, legend):
         if terminal not in nets:
             raise TileError(f"{where}: letter {letter} gives no net for terminal {terminal}")
     w, l = unit_size(sizing, size, kind, where)
+    stated = size_group(sizing, size).get("device")
+    if stated is not None and device not in (stated, PREFIX + str(stated)):
+        raise TileError(f"{where}: letter {letter} is {device}, [{size}] in design/ota.toml states {stated}")
     legend[letter] = Unit(letter, device, size, w, l, nets)
 
 
@@ -290,8 +333,9 @@ def centroids(tilemap):
 
 def centroid_offsets(tilemap):
     centre = (Fraction(len(tilemap.rows[0]) - 1, 2), Fraction(len(tilemap.rows) - 1, 2))
+    held = set(tilemap.held)
     return {letter: (x - centre[0], y - centre[1])
-            for letter, (x, y) in centroids(tilemap).items()}
+            for letter, (x, y) in centroids(tilemap).items() if letter in held}
 
 
 def check_centroid(tilemap):

@@ -22,7 +22,8 @@ def test_mos_netlist_matches_map(tmp_path):
                      "x": (4, 6.0, pytest.approx(0.9))}
     text = out.read_text()
     assert ".subckt small ga gb da db tail vss\n" in text
-    assert "XA_1_1 da ga tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15\n" in text
+    # Junctions of one finger by hand: 0.29 um of diffusion beside a 1.5 um gate
+    assert "XA_1_1 da ga tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58\n" in text
 
 
 def test_mim_netlist_matches_map(tmp_path):
@@ -93,3 +94,11 @@ def test_failed_write_keeps_output(tmp_path, monkeypatch):
         netlist.write(tilemap, out)
     assert out.read_text() == before
     assert sorted(path.name for path in tmp_path.iterdir()) == ["small.spice"]
+
+
+def test_lvt_switch_netlist_matches_map(tmp_path):
+    tilemap, out = written("lvt_switches.tiles", tmp_path)
+    assert netlist.check(tilemap, out)["A"] == (2, 8.0, pytest.approx(2.8))
+    text = out.read_text()
+    assert ".subckt switches sa sb top vss\n" in text
+    assert "XA_1_1 top sa vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58\n" in text

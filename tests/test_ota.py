@@ -18,8 +18,8 @@ from conftest import CASES, ROOT, TABLES, kahsettle
 from kahsettle import gmid, ota, settling
 from kahsettle.__main__ import main
 
-DESIGN    = ROOT / "design" / "ota.toml"
 OTA_CASES = CASES / "ota"
+DESIGN    = OTA_CASES / "hand.toml"
 
 # Corners of the deck, and the corner of the headroom cases
 SIMULATED = {"tt_27c": 1.8, "ss_125c": 1.62}
@@ -199,7 +199,7 @@ def headroom_lines(result):
 def test_hand_sizing_saturated_at_cold_corner(tables):
     result = predicted(DESIGN, *COLD)
     least = min(result["points"].values(), key=lambda point: point.headroom)
-    print(f"design/ota.toml least headroom {least.group.name} {least.headroom * 1e3:.2f} mV")
+    print(f"hand sizing least headroom {least.group.name} {least.headroom * 1e3:.2f} mV")
     assert ota.unsaturated(result) == []
     assert not [line for line in headroom_lines(result) if "OUT OF SATURATION" in line]
 
@@ -217,7 +217,7 @@ def test_case_changes_one_key_of_hand_sizing(name):
     path = OTA_CASES / name
     case = dict(flat({key: value for key, value in tomllib.loads(path.read_text()).items() if key != "source"}))
     changed = sorted(key for key in design.keys() | case.keys() if design.get(key) != case.get(key))
-    assert changed == [("sink", "fingers")], f"{path} must be design/ota.toml with the sink fingers changed"
+    assert changed == [("sink", "fingers")], f"{path} must be the hand sizing with the sink fingers changed"
     assert path.read_text().splitlines()[1].startswith(f"# {name}   ")
 
 
@@ -517,7 +517,7 @@ def edited(tmp_path, section, key, value=None):
     end = text.find("\n[", start + 1)
     line = "" if value is None else f"{key} = {value}"
     body, count = re.subn(rf"^{key}\s*=.*$", line, text[start:end], count=1, flags=re.M)
-    assert count == 1, f"design/ota.toml has no {key} in [{section}]"
+    assert count == 1, f"the hand sizing has no {key} in [{section}]"
     path = tmp_path / f"{section}_{key}.toml"
     path.write_text(text[:start] + body + text[end:])
     return path
@@ -549,6 +549,17 @@ def test_read_refuses_bias_group_of_wrong_polarity(tmp_path, change, words):
         ota.read(edited(tmp_path, *change))
 
 
+@pytest.mark.parametrize("entry, words", [
+    ('{ device = "nfet_01v8", w_finger_um = 4.0, l_um = 0.18, fingers = 2 }', "switches.s1.l_um is 0.18"),
+    ('{ device = "nfet_01v8", w_finger_um = 3.0, l_um = 0.15, fingers = 2 }', "switches.s1.w_finger_um is 3.0"),
+    ('{ device = "nfet_01v8_lvt", w_finger_um = 4.0, l_um = 0.15, fingers = 2 }',
+     "switches.s1.device is 'nfet_01v8_lvt'"),
+], ids=["length", "width", "device"])
+def test_read_refuses_switch_outside_the_tables(tmp_path, entry, words):
+    with pytest.raises(ota.OtaError, match=re.escape(words)):
+        ota.read(edited(tmp_path, "switches", "s1", entry))
+
+
 def test_read_refuses_missing_and_garbled_files(tmp_path):
     with pytest.raises(ota.OtaError, match="no sizing"):
         ota.read(tmp_path / "absent.toml")
@@ -577,7 +588,7 @@ def test_predict_refuses_empty_table_folder(tmp_path):
 # ==============================================================================
 
 def test_command_prints_figures(tables):
-    result = kahsettle("ota", "design/ota.toml", "--corner", "ss_125c", "--vdd", "1.62")
+    result = kahsettle("ota", str(DESIGN), "--corner", "ss_125c", "--vdd", "1.62")
     assert result.returncode == 0, result.stderr
     printed = dict(re.findall(r"^(\w+)\s+= (\S+)$", result.stdout, re.M))
     figures = predicted(DESIGN, "ss_125c", 1.62)["figures"]

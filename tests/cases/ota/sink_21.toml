@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 [source]
-made_by = "design/ota.toml with sink.fingers 22 changed to 21"
+made_by = "tests/cases/ota/hand.toml with sink.fingers 22 changed to 21"
 command = "kahsettle ota tests/cases/ota/sink_21.toml --corner ss_m40c --vdd 1.62"
 
 # ==============================================================================
@@ -102,10 +102,10 @@ replica_fingers = 8
 # source while on
 [switches]
 boost = 0.95
-s1    = { fingers = 2 }
-s2    = { fingers = 3 }
-s3    = { fingers = 4 }
-s4    = { fingers = 4 }
+s1    = { device = "nfet_01v8", w_finger_um = 4.0, l_um = 0.15, fingers = 2 }
+s2    = { device = "nfet_01v8", w_finger_um = 4.0, l_um = 0.15, fingers = 3 }
+s3    = { device = "nfet_01v8", w_finger_um = 4.0, l_um = 0.15, fingers = 4 }
+s4    = { device = "nfet_01v8", w_finger_um = 4.0, l_um = 0.15, fingers = 4 }
 
 # ==============================================================================
 # Capacitor array

@@ -1,0 +1,130 @@
+# ------------------------------------------------------------------------------
+# hand.toml   hand sizing of the OTA, the model's check case
+# ------------------------------------------------------------------------------
+
+[source]
+made_by = "hand calculation"
+status  = "hand estimate, kept as the case on which the model is checked against ngspice"
+command = "kahsettle ota tests/cases/ota/hand.toml --corner ss_125c --vdd 1.62"
+tables  = "kahsettle gmid (build/gmid)"
+method  = """Each group was sized from the gm/ID tables at ss 125 C (gm/ID about 14 for the pair, 10 to 12 \
+elsewhere) and then checked with kahsettle ota at the five table corners. The first try of 2 to 7 fingers \
+per bias diode left the tail cascode gate at 0.76 V at tt, so the NMOS cascode gates now take 17 uA each \
+through long diodes."""
+
+# ==============================================================================
+# Conditions
+# ==============================================================================
+
+[conditions]
+vcm_v   = 0.75
+vcmi_v  = 1.30
+iref_ua = 10
+cs_pf   = 0.5
+ci_pf   = 0.5
+cl_pf   = 0.5
+fs_mhz  = 50
+vstep_v = 0.2
+
+# ==============================================================================
+# OTA groups, fingers per side for the output branch
+# ==============================================================================
+# An NMOS pair folds into PMOS sources and cascodes, with NMOS cascodes over
+# NMOS sinks at the outputs. cmc drives the sinks, and the tail is cascoded to
+# keep its output conductance out of the common-mode loop.
+
+[pair]
+device      = "nfet_01v8"
+w_finger_um = 2.0
+l_um        = 0.25
+fingers     = 16
+
+[tail]
+device      = "nfet_01v8"
+w_finger_um = 2.0
+l_um        = 0.5
+fingers     = 48
+
+[tail_cascode]
+device      = "nfet_01v8"
+w_finger_um = 2.0
+l_um        = 0.5
+fingers     = 48
+
+[psource]
+device      = "pfet_01v8"
+w_finger_um = 2.0
+l_um        = 0.5
+fingers     = 80
+
+[pcascode]
+device      = "pfet_01v8"
+w_finger_um = 2.0
+l_um        = 0.5
+fingers     = 34
+
+[ncascode]
+device      = "nfet_01v8"
+w_finger_um = 2.0
+l_um        = 0.5
+fingers     = 12
+
+[sink]
+device      = "nfet_01v8"
+w_finger_um = 2.0
+l_um        = 1.0
+fingers     = 22
+
+# ==============================================================================
+# Bias network from the 10 uA reference
+# ==============================================================================
+# reference sets vbn for the tail and every NMOS bias sink, pbias sets vbp,
+# and the cascode gates come from long diodes of their own.
+
+[bias]
+reference     = { device = "nfet_01v8", w_finger_um = 2.0, l_um = 0.5, fingers = 2 }
+pbias_sink    = { device = "nfet_01v8", w_finger_um = 2.0, l_um = 0.5, fingers = 2 }
+pbias         = { device = "pfet_01v8", w_finger_um = 2.0, l_um = 0.5, fingers = 4 }
+pcbias_sink   = { device = "nfet_01v8", w_finger_um = 2.0, l_um = 0.5, fingers = 1 }
+pcbias        = { device = "pfet_01v8", w_finger_um = 2.0, l_um = 2.0, fingers = 1 }
+ncbias_source = { device = "pfet_01v8", w_finger_um = 2.0, l_um = 0.5, fingers = 7 }
+ncbias        = { device = "nfet_01v8", w_finger_um = 2.0, l_um = 2.0, fingers = 1 }
+tcbias_source = { device = "pfet_01v8", w_finger_um = 2.0, l_um = 0.5, fingers = 7 }
+tcbias        = { device = "nfet_01v8", w_finger_um = 2.0, l_um = 2.0, fingers = 1 }
+
+# ==============================================================================
+# CMFB and switches
+# ==============================================================================
+# The sensing capacitors Cc stay on the outputs in p2, and the refresh
+# capacitors Cr join them in p1 only. The replica is a scaled copy of one PMOS
+# source for the refresh level.
+
+[cmfb]
+cc_ff           = 100
+cr_ff           = 50
+replica_fingers = 8
+
+# Bootstrapped nfet_01v8 fingers of 4/0.15 um, gate held boost x VDD above the
+# source while on
+[switches]
+boost = 0.95
+s1    = { device = "nfet_01v8", w_finger_um = 4.0, l_um = 0.15, fingers = 2 }
+s2    = { device = "nfet_01v8", w_finger_um = 4.0, l_um = 0.15, fingers = 3 }
+s3    = { device = "nfet_01v8", w_finger_um = 4.0, l_um = 0.15, fingers = 4 }
+s4    = { device = "nfet_01v8", w_finger_um = 4.0, l_um = 0.15, fingers = 4 }
+
+# ==============================================================================
+# Capacitor array
+# ==============================================================================
+
+[caps]
+device         = "sky130_fd_pr__cap_mim_m3_1"
+unit_w_um      = 7.76
+unit_l_um      = 7.76
+units          = 4
+value_ff       = 500.6
+
+[caps.calculation]
+model      = "C = 2.0 fF/um2 x (w + 0.15 um) x (l + 0.15 um), the kit's typical MIM model"
+unit_ff    = 125.14
+units      = "4 units per capacitor, so Cs+, Cs-, CI+ and CI- are 500.6 fF each against 0.5 pF"

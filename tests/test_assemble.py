@@ -1,0 +1,293 @@
+# ------------------------------------------------------------------------------
+# test_assemble.py   floor plans and composite schematics
+# ------------------------------------------------------------------------------
+
+import re
+from collections import Counter
+
+import pytest
+
+from kahsettle import assemble, ota, tiles
+from conftest import CASES, ROOT, SIZING, kahsettle
+
+FLOORS = CASES / "floor"
+DESIGN = ROOT / "design"
+OTA_SIZING = DESIGN / "ota.toml"
+
+INTEGRATOR_PORTS = ("vdd vss vip vin vcmi vdacp vdacn sump sumn outp outn cmc ibias "
+                    "bs1p bs1n bs2p bs2n bs3p bs3n bs4p bs4n").split()
+
+
+def read(name):
+    return assemble.read(FLOORS / name, SIZING)
+
+
+def written(floor, tmp_path):
+    out = tmp_path / f"{floor.cell}.spice"
+    assemble.write(floor, out)
+    return out
+
+
+def subcircuit_names(path):
+    return [line.split()[1] for line in path.read_text().splitlines() if line.startswith(".subckt")]
+
+
+# ==============================================================================
+# Reader
+# ==============================================================================
+
+def test_floor_reads_places_and_joins():
+    floor = read("pairs.floor")
+    assert floor.cell == "pairs" and floor.ports == ["ga", "gb", "da", "db", "tail", "vss"]
+    left, right = floor.instances
+    assert (left.name, left.cell, left.row, left.column, left.orientation) == ("left", "small", 0, 0, "R0")
+    assert (right.row, right.column, right.orientation) == (0, 1, "MY")
+    assert right.joins == {"ga": "gb", "gb": "ga", "da": "db", "db": "da", "tail": "tail", "vss": "vss"}
+    assert isinstance(floor.subcells["small"], tiles.TileMap)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("unknown_cell.floor", "subcell nosuch is unknown"),
+    ("misnamed_cell.floor", "names cell small, the file name says misnamed"),
+    ("unjoined_port.floor", "port vss of right joined to no net"),
+    ("joined_twice.floor", "port ga of left is joined twice"),
+    ("unknown_port.floor", "small has no port gx"),
+    ("unused_port.floor", "port spare of cell pairs joins no instance"),
+    ("duplicate_name.floor", "instance left is placed twice"),
+    ("duplicate_place.floor", "row 0 column 0 already holds left"),
+    ("garbled_row.floor", "row and column must be whole numbers, got 'one' and '1'"),
+    ("bad_orientation.floor", "orientation must be one of R0, R180, MX, MY, got 'R45'"),
+    ("short_line.floor", "an instance line is 'NAME CELL ROW COLUMN ORIENTATION PORT=NET ...'"),
+    ("garbled_join.floor", "'db:da' is not PORT=NET"),
+    ("undeclared_net.floor", "net tial is missing from the ports and nets lines"),
+    ("stray_continuation.floor", "a continuation line must follow a header or instance line"),
+    ("loop.floor", "cell loop contains itself through loop"),
+])
+def test_garbled_floor_fails_clearly(name, message):
+    with pytest.raises(tiles.TileError, match=re.escape(message)):
+        read(name)
+
+
+def test_missing_floor_and_garbled_header_fail(tmp_path):
+    with pytest.raises(tiles.TileError, match="floor plan is missing"):
+        assemble.read(tmp_path / "none.floor", SIZING)
+    text = (FLOORS / "pairs.floor").read_text()
+    path = tmp_path / "pairs.floor"
+    (tmp_path / "small.tiles").write_text((FLOORS / "small.tiles").read_text())
+    for old, new, message in [("cell   pairs\n", "", "header has no cell line"),
+                              ("ports  ga", "pins   ga", "unknown header key 'pins'"),
+                              ("cell   pairs\n", "cell   pairs\ncell   pairs\n", "cell is given twice"),
+                              ("ports  ga gb da db tail vss", "ports  ga gb da db tail vss ga",
+                               "a net is declared twice")]:
+        path.write_text(text.replace(old, new))
+        with pytest.raises(tiles.TileError, match=message):
+            assemble.read(path, SIZING)
+
+
+def test_garbled_subcell_map_fails(tmp_path):
+    for name in ("pairs.floor", "small.tiles"):
+        (tmp_path / name).write_text((FLOORS / name).read_text())
+    (tmp_path / "small.tiles").write_text((FLOORS / "small.tiles").read_text().replace("x B A A B x", "x B A A x"))
+    with pytest.raises(tiles.TileError, match="row has 5 tiles, the first row has 6"):
+        assemble.read(tmp_path / "pairs.floor", SIZING)
+    (tmp_path / "small.tiles").unlink()
+    with pytest.raises(tiles.TileError, match="subcell small is unknown"):
+        assemble.read(tmp_path / "pairs.floor", SIZING)
+
+
+# ==============================================================================
+# Composite schematic
+# ==============================================================================
+
+def test_composite_holds_every_cell_below_it_once(tmp_path):
+    floor = read("top.floor")
+    out = written(floor, tmp_path)
+    assert subcircuit_names(out) == ["small", "pairs", "top"]
+    text = out.read_text()
+    assert "\nxinner ga gb da db tail vss pairs\n" in text
+    assert "\nxextra ga gb db da tail vss small\n" in text
+    assert "\nxright gb ga db da tail vss small\n" in text
+    assert " m=" not in text
+
+    found = assemble.flatten(out, "top")
+    unit = ("sky130_fd_pr__nfet_01v8", 1.5, 0.15)
+    assert sum(found.values()) == 3 * 12
+    assert found[unit + (("da", "ga", "tail", "vss"),)] == 4 + 4
+    assert found[unit + (("db", "gb", "tail", "vss"),)] == 4 + 4
+    assert found[unit + (("db", "ga", "tail", "vss"),)] == 4
+    assert found[unit + (("da", "gb", "tail", "vss"),)] == 4
+    assert found[unit + (("vss", "vss", "vss", "vss"),)] == 12
+
+
+def test_composite_check_catches_a_wrong_join(tmp_path):
+    floor = read("pairs.floor")
+    out = written(floor, tmp_path)
+    out.write_text(out.read_text().replace("xright gb ga db da tail vss small", "xright gb ga da db tail vss small"))
+    with pytest.raises(tiles.TileError, match="4 of sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 on da ga tail vss, "
+                                              "the floor plan and maps give 8"):
+        assemble.check(floor, out)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".subckt small ga gb da db tail vss\n", ".subckt small ga gb da db tail vss\n.subckt small ga\n",
+     "unreadable subcircuit line"),
+    ("xleft ", "vleft ", "unreadable line"),
+    (".ends pairs\n", "", "subcircuit pairs has no .ends"),
+    ("XA_0_2 da ga tail vss sky130_fd_pr__nfet_01v8 w=1.5", "XA_0_2 da ga tail vss sky130_fd_pr__nfet_01v8 w=wide",
+     "unreadable device line"),
+    ("XA_0_2 da ga tail vss sky130_fd_pr__nfet_01v8", "XA_0_2 da ga tail vss sky130_fd_pr__nfet_01v8 m=2",
+     "device line carries m"),
+    ("xleft ga gb da db tail vss small", "xleft ga gb da db tail small", "xleft gives 5 nets to small"),
+])
+def test_garbled_composite_netlist_fails(tmp_path, old, new, message):
+    floor = read("pairs.floor")
+    out = written(floor, tmp_path)
+    assert old in out.read_text()
+    out.write_text(out.read_text().replace(old, new, 1))
+    with pytest.raises(tiles.TileError, match=message):
+        assemble.check(floor, out)
+
+
+def test_subcircuit_defined_twice_fails(tmp_path):
+    floor = read("pairs.floor")
+    out = written(floor, tmp_path)
+    text = out.read_text()
+    block = text[text.index(".subckt small"):text.index(".ends small") + len(".ends small\n")]
+    out.write_text(text + block)
+    with pytest.raises(tiles.TileError, match="subcircuit small is defined twice"):
+        assemble.check(floor, out)
+    with pytest.raises(tiles.TileError, match="netlist is missing"):
+        assemble.check(floor, tmp_path / "none.spice")
+
+
+def test_writer_dropping_an_instance_keeps_output(tmp_path, monkeypatch):
+    floor = read("pairs.floor")
+    out = written(floor, tmp_path)
+    before = out.read_text()
+    honest = assemble.lines
+
+    def dropping(floor):
+        return [line for line in honest(floor) if not line.startswith("xright")]
+
+    monkeypatch.setattr(assemble, "lines", dropping)
+    with pytest.raises(tiles.TileError, match="the floor plan and maps give"):
+        assemble.write(floor, out)
+    assert out.read_text() == before
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["pairs.spice"]
+
+
+def test_spice_command_takes_a_floor(tmp_path):
+    out = tmp_path / "pairs.spice"
+    result = kahsettle("--sizing", str(SIZING), "spice", str(FLOORS / "pairs.floor"), "--out", str(out))
+    assert result.returncode == 0, result.stderr
+    assert subcircuit_names(out) == ["small", "pairs"]
+    result = kahsettle("--sizing", str(SIZING), "spice", str(FLOORS / "unjoined_port.floor"),
+                       "--out", str(tmp_path / "bad.spice"))
+    assert result.returncode == 1
+    assert "port vss of right joined to no net" in result.stderr
+    assert not (tmp_path / "bad.spice").exists()
+
+
+# ==============================================================================
+# The design's OTA and integrator against the sizing deck
+# ==============================================================================
+
+@pytest.fixture(scope="module")
+def integrator(tmp_path_factory):
+    floor = assemble.read(DESIGN / "integrator.floor", OTA_SIZING)
+    out = tmp_path_factory.mktemp("spice") / "integrator.spice"
+    assemble.write(floor, out)
+    return floor, out
+
+
+def deck_devices():
+    """MOS lines of the sizing deck by name, with their finger counts."""
+    deck = ota.sizing_deck(ota.read(OTA_SIZING), "tt_27c", 1.8)
+    result = {}
+    for line in deck.splitlines():
+        words = line.split()
+        if len(words) > 5 and line.startswith("x") and words[5].startswith(tiles.PREFIX):
+            params = dict(word.split("=", 1) for word in words[6:])
+            assert params["m"] == params["mult"]
+            result[words[0][1:]] = (words[5], float(params["w"]), float(params["l"]), tuple(words[1:5]),
+                                    int(params["m"]))
+    return result
+
+
+# Deck nets at the integrator's level: the OTA's own nets sit inside xota, and
+# each switch takes the test-access gate and the plates of its half circuit.
+SWITCH = re.compile(r"^s([1-4])([pn])$")
+OTA_PORTS = ("vdd", "ibias", "sump", "sumn", "outp", "outn", "cmc")
+
+
+def ota_net(net):
+    if net == "0":
+        return "vss"
+    return net if net in OTA_PORTS else f"xota.{net}"
+
+
+def integrator_key(name, device):
+    model, w, l, (drain, gate, source, _), count = device
+    switch = SWITCH.match(name)
+    if switch:
+        number, side = switch.groups()
+        plates = {f"top{side}": f"cs{side}_top", f"bot{side}": f"cs{side}_bot", f"dac{side}": f"vdac{side}",
+                  "vcm": f"vi{side}", "vcmi": "vcmi", f"sum{side}": f"sum{side}"}
+        nets = (plates[drain], f"bs{number}{side}", plates[source], "vss")
+    else:
+        nets = tuple(ota_net(net) for net in device[3])
+    return (model, w, l, nets), count
+
+
+def mos(found):
+    return Counter({key: count for key, count in found.items() if "_fd_pr__cap" not in key[0]})
+
+
+def test_integrator_ports_and_cells(integrator):
+    floor, out = integrator
+    assert floor.ports == INTEGRATOR_PORTS
+    assert subcircuit_names(out) == ["switches", "caps", "pbias", "pstack", "nbias", "pair", "nstack",
+                                     "tailstack", "ota", "integrator"]
+    assert assemble.read(DESIGN / "ota.floor", OTA_SIZING).ports == \
+        ["sump", "sumn", "outp", "outn", "cmc", "ibias", "vdd", "vss"]
+    assert [line for line in out.read_text().splitlines() if line.startswith("x") and " m=" in line] == []
+
+
+def test_integrator_carries_the_devices_of_the_sizing_deck(integrator):
+    _, out = integrator
+    expected = Counter()
+    for name, device in deck_devices().items():
+        if name in ("rep", "reps"):
+            continue
+        key, count = integrator_key(name, device)
+        expected[key] += count
+    found = mos(assemble.flatten(out, "integrator"))
+    dummies = Counter({key: count for key, count in found.items() if len(set(key[3])) == 1})
+    assert found - dummies == expected
+
+    # dummies tie every terminal to the rail of their polarity
+    for model, _, _, nets in dummies:
+        assert nets[0] == ("vdd" if "pfet" in model else "vss")
+
+
+def test_switches_cell_carries_the_deck_switches(integrator):
+    _, out = integrator
+    expected = Counter()
+    for name, device in deck_devices().items():
+        if SWITCH.match(name):
+            key, count = integrator_key(name, device)
+            expected[key] += count
+    assert len(expected) == 8
+    found = mos(assemble.flatten(out, "switches"))
+    assert Counter({key: count for key, count in found.items() if len(set(key[3])) > 1}) == expected
+
+
+def test_integrator_capacitors_follow_the_deck(integrator):
+    _, out = integrator
+    caps = Counter()
+    for (model, w, l, nets), count in assemble.flatten(out, "integrator").items():
+        if "cap_mim" in model and len(set(nets)) > 1:
+            caps[nets] += count
+    units = tiles.size_group(tiles.read_sizing(OTA_SIZING), "caps")["units"]
+    assert caps == {("csp_top", "csp_bot"): units, ("csn_top", "csn_bot"): units,
+                    ("sump", "outp"): units, ("sumn", "outn"): units}

@@ -46,26 +46,36 @@ nfet_01v8 and pfet_01v8 and the switch tables, at five corners, in
 `build/gmid`, `kahsettle lookup` reads one finger from them, and
 `kahsettle gmid-compare` measures their interpolation error against direct
 ngspice operating points.
-`kahsettle ota` predicts the OTA's figures in the integrator from the sizing in
-`design/ota.toml` and those tables, and calls the settling model for the
-closed-loop load and the settling error. The sizing and the tile maps in
-`design/*.tiles` give the units of each cell.
+`kahsettle ota` predicts the OTA's figures in the integrator from a sizing and
+those tables, and calls the settling model for the closed-loop load and the
+settling error. `kahsettle search` (`make search`) sizes the OTA and the switches
+with that model: an Optuna TPE search with a fixed seed and trial count finds
+the least supply current that meets every row with a margin at the table
+corners, and writes `design/ota.toml` with the sizes, the predicted figures and
+the command that made it. `kahsettle maps` writes the tile maps of the OTA's
+group arrays and of the switches from `design/ota.toml` into `design/*.tiles`,
+and `make` runs it whenever the sizing changes.
 `kahsettle leaves` draws each distinct unit once in Magic (`magic/leaf.tcl`) into
 `build/leaf`. `kahsettle gds` places and routes the units of one map into
 `build/gds/CELL.gds`, and `kahsettle spice` writes the schematic of the same
-map into `build/spice/CELL.spice`, one device line per unit. A failing step
-keeps the last good output or writes none.
+map into `build/spice/CELL.spice`, one device line per unit. For a composite
+cell (`design/ota.floor`, `design/integrator.floor`) it writes one instance line
+per subcell and every subcircuit below it. A failing step keeps the last good
+output or writes none.
 
 ## 3 Cells
 
-The cells drawn so far are listed below. The areas are the figures that
-`signoff run signoff/integrator.toml` printed on 2026-12-21, after the pair
-was redrawn for the hand sizing.
+The cells built so far are listed below. The areas are the figures that
+`signoff run signoff/integrator.toml` printed on 2026-12-22 for the searched
+sizing. The cells without an area exist as schematics only.
 
 | Cell | Contents | Area (um2) |
 |------|----------|------------|
-| `pair` | NMOS input pair, 16 fingers of 2 um by 0.25 um per side, common centroid in two rows with a dummy column at each end, ptap guard ring and an outer ntap ring | 535.8 |
+| `pair` | NMOS input pair, 24 fingers of 2 um by 0.25 um per side, common centroid in two rows with a dummy column at each end, ptap guard ring and an outer ntap ring | 695.3 |
 | `caps` | Cs+, Cs-, CI+ and CI-, four cap_mim_m3_1 units of 7.76 um each (500.6 fF), common centroid inside a ring of dummy units tied to vss | 7961.3 |
+| `ota` | folded cascode from its group arrays (pair, tailstack, pstack, nstack, nbias, pbias) | |
+| `switches` | S1 to S4 of both half circuits, bootstrapped nfet_01v8 whose gates are test-access ports | |
+| `integrator` | ota, caps and switches | |
 
 ## 4 Documents
 
@@ -80,3 +90,4 @@ was redrawn for the hand sizing.
 | docs/loop-cases.md | cases of the second plan review, with the simulations that show them |
 | docs/gmid.md | gm/ID and switch tables, their figures and what they cover |
 | docs/ota-model.md | OTA model, hand sizing, predicted figures and the comparison with ngspice |
+| docs/ota.md | searched sizing of the OTA and switches, the integrator schematic and its ac figures at every corner |

@@ -107,3 +107,41 @@ budget of 2 min on 2 cores (240 s of CPU), so the model must become about
 2.5 times faster before the search is built. With OpenBLAS left at its
 default thread count a call of the model before it counted the overlaps
 took 0.33 s of wall time but 1.14 s of CPU, so the Makefile sets one BLAS thread for every run.
+
+## 6 Sizing search and ac bench
+
+The sizing search was timed on 2026-12-22 on the same 8-core machine, pinned
+to two cores with `taskset -c 0,1`, with `/usr/bin/time`. Each run wrote the
+same design/ota.toml. The budget of the plan is 400 trials in 2 min on 2
+cores. The seconds of each run are given in the table below.
+
+| Run | Wall (s) | CPU (s) | Note |
+|-----|----------|---------|------|
+| `kahsettle search`, 2 jobs | 138.0 | 231.6 | eight points, model at 0.077 s a point |
+| `kahsettle search`, 2 jobs | 126.4 | 208.1 | a 10 mV first grid for gate voltages, 24 bisection steps for node voltages |
+| `kahsettle search`, 2 jobs | 118.7 | 196.9 | the swing taken at 1.62 V only, unit densities of the gm/ID variables cached |
+
+An earlier search over all five table corners at both supplies took 145.2 s
+of wall time and 246.7 s of CPU, before the model was made faster, so the cold
+corners at 1.8 V were left out. In that search they held the worst of one figure only, a
+common-mode phase margin of 89 deg against the 50 deg margin. The
+model's prediction at one point fell from 0.15 s to 0.065 s on the way, through
+one vector for both output sides in the swing, fewer bisection steps, cheaper
+bounds checks and one gather in the table lookup, and the coarser gate grid.
+The figures of the hand sizing at six points moved by less than 1e-6 of their
+values. The last run is inside the budget by 1.3 s.
+The search itself starts no ngspice run. Its test of a rebuild with the same
+seed (tests/test_search.py) repeats the whole search with all available cores.
+
+One run of the ac bench at ss_1v62_125c on the schematic took 4.8 to 7.2 s of
+wall time and 5.1 to 7.3 s of user CPU with `signoff sim --schematic`, and
+8.0 to 8.2 s of wall time with `ngspice -b` alone on the deck that signoff
+wrote, against a budget of 12 s per run on the extracted netlist. The whole
+`signoff run signoff/integrator.toml` with the 21 ac runs and the fault entry
+pair_width_halved_ugf (21 more ac runs after a rebuild) took 62.6 s of wall
+time and 254 s of CPU on the 8-core machine.
+
+The held-phase step of the model check (benches/sizing/held_step.sp.j2) took
+about 41 s of CPU at ss 1.62 V 125 C and 43 s at tt 1.8 V 27 C, most of it in
+two 12 ns transients at a 2 ps step. tests/test_schematic.py runs it at those
+two corners with two ac runs, about 2 min of wall time.

@@ -9,32 +9,32 @@ not built yet names that part.
 | Finding | Subject | Shown by |
 |---------|---------|----------|
 | DR1 | offset counted as settling error | not built yet: the step bench, which subtracts the zero-input change |
-| DR2 | DC feedback swamped by switch leakage | not built yet: the DC servos of the ac, integ and loop benches |
+| DR2 | DC feedback swamped by switch leakage | benches/ac.sp holds Vod at zero through 1e12 H servos and cmc through a CM servo clamped to the supply, and prints a failing gain, ugf and pm where Vod or the output common-mode error exceeds 1 mV at the operating point (tests/test_ac_bench.py `test_output_offset_just_past_limit_fails_all_figures`, `test_common_mode_just_past_limit_fails_all_figures`); not built yet: the integ and loop benches |
 | DR3 | limits of the pass flag, failed measure voiding a sample | not built yet: the post script of the integ bench |
 | DR4 | fault runs left out of the CI budget | the Budget record, section 1, holds the first measured entry (build, drc, lvs, pex, faults); the bench runs are not built yet |
 | DR5 | slew step overdriving the output | not built yet: the slew bench |
-| DR6 | a planted fault staying inside the limits | not built yet: the fault predictions of ota.py and the faults of the sized OTA |
+| DR6 | a planted fault staying inside the limits | the search records the figures of the fault "input pair W halved" at the worst point in design/ota.toml (110.6 MHz at ss 1.62 V 125 C), and the faults check of `signoff run` read 109.8 MHz on the schematic, so the fault stays as an entry and integrator:faults:pair_width_halved_ugf lists it (OTA and switches, section 6) |
 | DR7 | settling error expressions never compared with ngspice | the hand checks it starts from are in tests/test_settling.py: `test_equation_13_meets_equation_12_at_the_linear_limit` (a prefactor of Veff/Vnorm breaks it by a factor 2), `test_partial_slewing_by_hand`, `test_flat_part_is_log_of_error_over_pi` and `test_step_just_either_side_of_the_linear_limit` (Settling model and GB_norm study, section 5); the comparison with ngspice is not built yet: the tool-versus-ngspice test |
-| DR8 | held-phase ac driven from inputs that p2 cuts off | not built yet: the current injection of the ac and loop benches |
+| DR8 | held-phase ac driven from inputs that p2 cuts off | benches/ac.sp injects a differential current at sump and sumn and then at outp and outn (tests/test_ac_bench.py `test_loop_figures_against_hand`); not built yet: the loop bench and its noise |
 | DR9 | default simulator accuracy against the settle limit | not built yet: the reltol study on the extracted netlist |
 | DR10 | slew prediction tables at three corners only | the slew_prediction row of signoff/integrator.limits.toml runs at tt_1v80_27c with its reason; the slew bench is not built yet |
 | DR11 | runs outside CI too long for an issue | not built yet: signoff/crossings.toml and make mc; the fault entries already live in signoff/faults.toml |
-| DR12 | feedback DAC absent from the summing nodes | the case is shown by `tests/cases/review/run.sh dac_load` (Integrator loop cases, section 3); the fix is not built yet: the shared circuit include of the ac, step, integ and loop benches, which drives the Cs bottom plates to vdacp and vdacn in p2 |
+| DR12 | feedback DAC absent from the summing nodes | the case is shown by `tests/cases/review/run.sh dac_load` (Integrator loop cases, section 3); benches/ac.sp drives the Cs bottom plates to vdacp and vdacn through S4, so no DAC capacitance is added at the summing nodes; not built yet: the shared circuit include of the ac, step, integ and loop benches |
 | DR13 | transmission gates without overdrive at 1.62 V | the switch case is shown by `tests/cases/review/run.sh switch_ron` at ss 1.62 -40, ss 1.62 125 and tt 1.8 27 (Integrator loop cases, section 4); the bootstrapped nfet_01v8 and the LVT transmission gate are characterised by the switch tables of the gm/ID tables document, section 3 (tests/test_switch_tables.py: `test_boot_against_operating_point`, `test_tgate_against_operating_point`, `test_junction_against_operating_point`, `test_gds_reads_low_against_terminals`); vcm and vcmi are stated in design/ota.toml (0.75 V and 1.30 V); not built yet: the switches cell with its bootstrap circuits, and the sample bench with its row integrator:spec:sample |
-| DR14 | A beta product taken as the loop gain | the case is shown by `tests/cases/review/run.sh loopgain_ideal` (Integrator loop cases, section 2); the fix is not built yet: the two-port loop gain of the ac, integ and loop benches |
-| DR15 | p2 switches inside the integration loop | the OTA model counts the S1 and S2 junctions at the summing node and S2 + S4 in series with Cs from the switch tables, and prints r_s2s4_worst_ohm (OTA model, sections 1 and 3); tests/test_ota.py `test_loop_matches_ngspice` compares it with the sizing deck, which holds S2 and S4 as real devices and S1 and S3 off; not built yet: the switch terms of kahsettle/settling.py, the switches cell with bootstrapped S1 and S2, and the sizing search, which holds S2 + S4 below 300 ohm |
-| DR16 | sample bench passing where the modulator fails | not built yet: the sample bench, which starts in p2 at the opposite full scale, samples levels from 0.55 V to 1.05 V and reads the charge after S1 opens, and the sizing search, which holds the S1 + S3 time constant to 1.2 ns or less |
+| DR14 | A beta product taken as the loop gain | the case is shown by `tests/cases/review/run.sh loopgain_ideal` (Integrator loop cases, section 2); benches/ac.sp takes ugf_mhz and pm_deg from the two-port loop gain and prints A beta only as abeta_mhz, which reads low (tests/test_ac_bench.py `test_loop_figures_against_hand`); not built yet: the integ and loop benches |
+| DR15 | p2 switches inside the integration loop | the OTA model counts the S1 and S2 junctions at the summing node and S2 + S4 in series with Cs from the switch tables, and prints r_s2s4_worst_ohm (OTA model, sections 1 and 3); the sizing search sizes S1 to S4 with the OTA and holds S2 + S4 below 300 ohm at every point (168 ohm at worst, OTA and switches, section 3); the ac bench holds S2 and S4 as bootstrapped devices of the switches cell; not built yet: the switch terms of kahsettle/settling.py and the bootstrap circuits |
+| DR16 | sample bench passing where the modulator fails | the sizing search holds the S1 + S3 time constant on Cs to 1.2 ns or less (0.22 ns at worst, OTA and switches, section 3); not built yet: the sample bench, which starts in p2 at the opposite full scale, samples levels from 0.55 V to 1.05 V and reads the charge after S1 opens |
 | DR17 | CMFB switches on regular devices in their dead band | not built yet: the cmfb cell with LVT or bootstrapped switches, and the loop bench, which runs cm_step at every corner |
-| DR18 | build-order steps needing parts not built yet | step 4 holds the switch tables of the gm/ID tables document, section 3 (tests/test_switch_tables.py: `test_boot_against_operating_point`, `test_tgate_against_operating_point`, `test_junction_against_operating_point`, `test_gds_reads_low_against_terminals`); not built yet: the sizing search of the OTA and switch sizes and the first integrator schematic of ota, caps and switches with the CM servo on cmc (step 5) |
+| DR18 | build-order steps needing parts not built yet | step 4 holds the switch tables of the gm/ID tables document, section 3 (tests/test_switch_tables.py: `test_boot_against_operating_point`, `test_tgate_against_operating_point`, `test_junction_against_operating_point`, `test_gds_reads_low_against_terminals`); step 5 holds the sizing search of the OTA and switch sizes (tests/test_search.py) and the integrator schematic of ota, caps and switches with the CM servo on cmc in benches/ac.sp (OTA and switches, sections 2 and 4) |
 | DR19 | loop deck over its budget | not built yet: the loop bench, whose measured seconds go into the Budget record, section 1 |
-| DR20 | summing-node servo upsetting a clocked transient | not built yet: the step bench, whose bench switch opens the differential servo within the first 0.1 ns, and the integ and loop benches |
-| DR21 | bootstrapped gate without a DC level in a held phase | not built yet: the test-access port of each bootstrapped gate in the switches cell, and the gate servos of the ac and loop benches at the level plus the gate-source voltage of the bootstrap transient |
+| DR20 | summing-node servo upsetting a clocked transient | the held-phase DAC step of the model check (benches/sizing/held_step.sp.j2) cuts the three servos from their nodes 50 ps into the transient and read a disturbance below 1e-6 mV at ss 1.62 V 125 C (tests/test_schematic.py `test_held_step_is_clean`); not built yet: the step, integ and loop benches, and the same fix in benches/sizing/loop.sp.j2 |
+| DR21 | bootstrapped gate without a DC level in a held phase | the switches cell brings each boosted gate out as a test-access port, and benches/ac.sp holds the gates of S2 and S4 through 1e12 H servos at their level plus VDD; not built yet: the bootstrap bench and the hold at the level plus its measured gate-source voltage |
 | DR22 | S2 bootstrap drawing charge from the summing node | not built yet: the switches cell, whose S1 and S2 bootstrap circuits are referenced to vcmi, and the step bench at ff, 1.62 V, 125 C |
 | DR23 | bootstrap devices overstressed at the clock edges | not built yet: the switches cell with its bootstrap circuits and the check that no device sees more than VDD across any two terminals over the whole transient at every corner |
-| DR24 | common-mode loop gain held down by the tail | the OTA model predicts cm_loop_db with the cascoded tail in the common-mode half circuit, and tests/test_ota.py `test_cm_loop_matches_ngspice_closely` compares it with the two-port common-mode loop of the sizing deck at tt and ss 125 C within 1 dB (OTA model, section 4); not built yet: the cascoded tail of the ota cell, the sizing search, which holds cm_loop_db, and the loop bench |
+| DR24 | common-mode loop gain held down by the tail | the OTA model predicts cm_loop_db with the cascoded tail in the common-mode half circuit, and tests/test_ota.py `test_cm_loop_matches_ngspice_closely` compares it with the two-port common-mode loop of the sizing deck at tt and ss 125 C within 1 dB (OTA model, section 4); the ota cell holds the cascoded tail in its tailstack array, and the search holds cm_loop_db at 33 dB or more (45.9 dB at worst); not built yet: the loop bench |
 | DR25 | end-of-phase read catching a switching kick | not built yet: the step, loop and integ benches, which read the output 0.1 ns before the falling edge of p2 |
 | DR26 | CMFB static offset in cm_step, CMFB capacitors on the loop | the OTA model counts Cc in the output load, and the sizing deck holds Cc as bench capacitors (tests/test_ota.py `test_loop_matches_ngspice`); not built yet: the cmfb cell with its replica refresh level and small or compensated cmc-side gates, and the loop bench |
-| DR27 | folding-branch current lost to mismatch | the OTA model predicts the sigma of the tail, source and folding-branch currents from the kit's mismatch parameters (tests/test_ota.py `test_threshold_sigma_by_hand`, `test_branch_sigma_by_hand`), and a 40-sample ngspice run outside CI read 8.6 uA against the model's 11.4 uA (OTA model, section 3); not built yet: the sizing search, which keeps the folding-branch current 4 sigma above what the rows need with bias devices of several fingers, and the integ bench for the yield row |
+| DR27 | folding-branch current lost to mismatch | the OTA model predicts the sigma of the tail, source and folding-branch currents from the kit's mismatch parameters (tests/test_ota.py `test_threshold_sigma_by_hand`, `test_branch_sigma_by_hand`), and a 40-sample ngspice run outside CI read 8.6 uA against the model's 11.4 uA (OTA model, section 3); the sizing search keeps ugf and settle met with the folding-branch current 4 sigma low at ss 1.62 V 125 C (tests/test_search.py `test_shortfall_lowers_the_branch_by_four_sigma`, `test_branch_rows_just_past_each_bound`); not built yet: the integ bench for the yield row |
 | DR28 | an instance's m not passed into the model's mult | tests/test_netlist.py: `test_mos_netlist_matches_map` asserts a device line with w and l and no m, and `test_one_unit_missing_fails` shows that the netlist check counts one device line per unit; the sizing deck writes mult = N beside m = N on each group (kahsettle/ota.py `device_line`), and its 40-sample run at tt_mm (OTA model, section 3) draws one threshold per group, scaled by 1/sqrt(N) through mult; not built yet: `.option seed=N` in the integ bench |
 
 The three cases of the second review of the plan (DR12, the switch part of

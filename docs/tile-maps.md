@@ -15,18 +15,29 @@ header keys are listed in the table below.
 | `nets NET ...` | internal nets, optional |
 | `ring ptap NET`, `ring ntap NET` | guard rings from the inside out, MOS arrays only |
 | `order NET ...` | order of the buses and trunks, optional |
+| `centroid LETTER ...` | letters held to the centre of the array, optional (default every letter but the dummies) |
 
 The `legend` section gives one line per letter with the device, the size
 group of `design/ota.toml` and a net for every terminal (`d g s b` for a
-transistor, `top bot` for a MIM capacitor). Only sky130_fd_pr__nfet_01v8,
-sky130_fd_pr__pfet_01v8 and sky130_fd_pr__cap_mim_m3_1 are accepted. A letter
-whose terminals are all on one net is a dummy. The `map` section follows.
+transistor, `top bot` for a MIM capacitor). A size group inside a table is
+named with a dot, so `bias.reference` is the `reference` entry of `[bias]`
+and `switches.s1` the `s1` entry of `[switches]`. A letter whose terminals are
+all on one net is a dummy. The `map` section follows.
+
+The devices below are accepted.
+
+| Device | Cells |
+|--------|-------|
+| sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8, sky130_fd_pr__cap_mim_m3_1 | every cell |
+| sky130_fd_pr__nfet_01v8_lvt, sky130_fd_pr__pfet_01v8_lvt | `switches` and `cmfb` only |
 
 The reader refuses an unknown letter, a ragged row, a net that is not declared,
-a terminal without a net, a device outside the allowed set, a kit that is not
-installed, and a unit count that differs from the count stated in the size
-group (`fingers` or `units`). `kahsettle check-maps` also checks that every
-device other than a dummy has its centroid at the centre of the array.
+a terminal without a net, a device outside the table above, a device other
+than the one its size group states (`device`), a kit that is not installed,
+and a unit count that differs from the count stated in the size group
+(`fingers` or `units`). `kahsettle check-maps` also checks that every letter
+the map holds to the centroid (every device other than a dummy, unless a
+`centroid` line names fewer) has its centroid at the centre of the array.
 
 ## 2 MOS arrays
 
@@ -55,3 +66,76 @@ again on the placed units and refuses a map whose row spacing moves one
 capacitor off the centroid of another. Tracks keep 1.5 um from every plate, because metal 3 must
 stay 1.34 um from the plate of another net (capm.11). Trunks run on metal 4 at
 the left.
+
+## 4 Generated maps
+
+The maps of the OTA arrays and the switches are written by `kahsettle maps`
+from `design/ota.toml`, and `make` runs it whenever the sizing changes, so a
+new sizing reaches every netlist through `make` alone. Each generated map says
+so in its banner and must not be edited by hand. `design/caps.tiles` is drawn
+by hand. The arrays are listed in the table below.
+
+| Map | Groups | Letters | Rings |
+|-----|--------|---------|-------|
+| `pair` | pair | A and B per side | ptap vss, ntap vdd |
+| `tailstack` | tail, tail_cascode | one each, total fingers | ptap vss |
+| `pstack` | psource, pcascode | A and B, C and D per side | ntap vdd |
+| `nstack` | ncascode, sink | A and B, C and D per side | ptap vss |
+| `nbias` | bias.reference, bias.pbias_sink, bias.pcbias_sink, bias.ncbias, bias.tcbias | one each, total fingers | ptap vss |
+| `pbias` | bias.pbias, bias.pcbias, bias.ncbias_source, bias.tcbias_source | one each, total fingers | ntap vdd |
+| `switches` | switches.s1 to switches.s4 | two per switch, one per side | ptap vss |
+
+The fingers of an output-branch group and of a switch are per side, and those
+of the tail and bias groups are the total. Every array holds one device type,
+and each size is its own leaf. A row holds units of one size only, with a
+dummy of that size at each end. Groups of the stacks start on rows of their
+own, while the bias groups and the switches share rows.
+
+Every map is symmetric under a half turn about its centre. A letter placed on
+a cell and on the cell opposite it has its centroid at the centre, and the two
+sides of a matched group are laid as half-blocks (A B above, B A below), which
+gives the crossed rows of the pair. An odd count needs a centre row, so an odd
+output-branch or switch group places three units per side on it at offsets
+-(b+c), b, c and b+c, -b, -c, and one odd single group takes the centre tile.
+Only one size can own the centre row. A letter that still cannot be centred
+(a single finger per side, or an odd count of the second size) is left out of
+the `centroid` line, and its map names it in a comment. For 16 fingers per
+side the generated pair equals the hand-drawn map of two rows, and any even
+count keeps two rows. An odd count per side adds a centre row.
+
+Only `pair` and `caps` are placed. The other maps are read, netlisted and
+checked for their centroid. The generator does not count the source and drain
+buses of a row, which the placer checks against the finger width.
+
+## 5 Floor plans
+
+A composite cell is described by `design/CELL.floor`. Its header names the
+cell, its ports in schematic order and its internal nets, and the
+`instances` section gives one line per instance. A line starting with `+`
+continues the line above it.
+
+```
+cell   ota
+ports  sump sumn outp outn cmc ibias vdd vss
+nets   fp fn tail middle lowp lown vbp vbpc vbnc vbnct
+
+instances
+pair    pair       1  1  R0  gp=sump gn=sumn dp=fp dn=fn tail=tail vss=vss vdd=vdd
+```
+
+An instance line gives the instance name, the subcell, the grid row and column
+(counted from 0 at the lower left), the orientation (R0, R180, MX or MY) and a
+PORT=NET join for every port of the subcell. The subcell is the map or floor
+plan of that name beside the file. Placement is only checked today, and the
+layout assembler will use it.
+
+The reader refuses an unknown subcell, a subcell port left unjoined or joined
+twice, a port the subcell does not have, a net that is not declared, a port
+or net of the cell that no instance uses, a duplicate instance name, two
+instances in one grid place, a cell that contains itself and a garbled line.
+`kahsettle spice design/CELL.floor --out build/spice/CELL.spice` writes the
+composite subcircuit with one instance line per subcell (named x and the
+instance name, without m), preceded by every subcircuit below it, each exactly
+once, because a testbench includes the top cell's file alone. The file is
+flattened and compared with the floor plan and its maps before it replaces the
+last one, device by device and net by net.
