@@ -53,9 +53,9 @@ BRANCH_ROWS   = {"ugf_mhz": ("min", 100.0), "settle_pct": ("max", 0.5)}
 # Every table corner at 1.62 V, and the hot and typical ones at 1.8 V, where
 # the supply current and the low edge of the input range are worst. In a
 # search over all ten points the cold corners at 1.8 V came near no margin,
-# and leaving them out keeps 400 trials inside two minutes on two cores. The first
-# two points set gain, crossover, settling and swing, so a trial that misses
-# there goes no further.
+# and leaving them out keeps 400 trials inside two minutes on two cores. The
+# first two points set gain, crossover, settling and swing, so a trial that
+# misses there goes no further.
 FIRST_POINTS = (("ss_125c", 1.62), ("ff_125c", 1.62))
 LATER_POINTS = (("ss_m40c", 1.62), ("ff_m40c", 1.62), ("tt_27c", 1.62), ("ss_125c", 1.8), ("ff_125c", 1.8),
                 ("tt_27c", 1.8))
@@ -296,7 +296,7 @@ def evaluate(job):
     return measured(result["figures"], sizing, result), None
 
 
-def violation(name, value, sense, bound):
+def violation(value, sense, bound):
     scale = abs(bound) if bound else 1.0
     return (bound - value) / scale if sense == "min" else (value - bound) / scale
 
@@ -355,10 +355,12 @@ def worst_violations(figures):
     constraints = {}
     for name, (sense, bound) in MARGINS.items():
         values = [point[name] for key, point in figures.items() if not key[2] and name in point]
-        constraints[name] = max(violation(name, value, sense, bound) for value in values)
+        if not values:
+            raise SearchError(f"no point gives {name}")
+        constraints[name] = max(violation(value, sense, bound) for value in values)
     for name, (sense, bound) in BRANCH_ROWS.items():
         values = [point[name] for key, point in figures.items() if key[2]]
-        constraints[f"branch_{name}"] = max(violation(name, value, sense, bound) for value in values) \
+        constraints[f"branch_{name}"] = max(violation(value, sense, bound) for value in values) \
             if values else 0.0
     return constraints
 

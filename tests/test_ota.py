@@ -789,6 +789,14 @@ def test_swing_edge_where_gain_halves(tables, corner):
     assert gain(edge) / gain(0.0) == pytest.approx(0.5, abs=0.01)
 
 
+def test_prediction_without_swing(tables):
+    sizing = ota.read(DESIGN)
+    full = predicted(DESIGN, "ss_125c", 1.8)["figures"]
+    short = ota.predict(sizing, "ss_125c", 1.8, TABLES, with_swing=False)["figures"]
+    assert "swing_vpp" not in short and "swing_vpp" in full
+    assert short == {name: value for name, value in full.items() if name != "swing_vpp"}
+
+
 def test_noise_by_hand(tables):
     sizing, result = ota.read(DESIGN), predicted(DESIGN, "ss_125c", 1.62)
     points, figures = result["points"], result["figures"]

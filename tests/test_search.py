@@ -52,6 +52,15 @@ def test_margin_just_past_each_bound(name):
         assert all(other <= 0 for key, other in constraints.items() if key != name)
 
 
+def test_swing_is_taken_where_it_is_given():
+    low_supply = passing_point() | {"swing_vpp": 1.05}
+    high_supply = {name: value for name, value in passing_point().items() if name != "swing_vpp"}
+    figures = {("ss_125c", 1.62, ""): low_supply, ("ss_125c", 1.8, ""): high_supply}
+    assert search.worst_violations(figures)["swing_vpp"] > 0
+    with pytest.raises(search.SearchError, match="no point gives swing_vpp"):
+        search.worst_violations({("ss_125c", 1.8, ""): high_supply})
+
+
 @pytest.mark.parametrize("name", list(search.BRANCH_ROWS))
 def test_branch_rows_just_past_each_bound(name):
     sense, bound = search.BRANCH_ROWS[name]
@@ -130,6 +139,20 @@ def test_shortfall_lowers_the_branch_by_four_sigma(start):
     low = ota.predict(search.shortfall(start, figures), *search.BRANCH_POINT, TABLES)["figures"]
     drop = figures["branch_ua"] - low["branch_ua"]
     assert drop == pytest.approx(search.BRANCH_SIGMAS * figures["sigma_branch_ua"], rel=0.1)
+
+
+def test_fault_needs_an_even_pair(start):
+    groups = dict(start.groups)
+    groups["pair"] = dataclasses.replace(groups["pair"], fingers=21)
+    with pytest.raises(search.SearchError, match="21 fingers"):
+        search.fault_figures(dataclasses.replace(start, groups=groups), TABLES)
+
+
+def test_fault_figures_halve_the_pair(start):
+    fault = search.fault_figures(start, TABLES)
+    assert fault["fingers"] * 2 == start.groups["pair"].fingers
+    point, value = fault["ugf_mhz"]
+    assert value < ota.predict(start, *point, TABLES)["figures"]["ugf_mhz"]
 
 
 def test_start_meets_every_margin(start):

@@ -2,13 +2,14 @@
 
 ## 1 Status
 
-No testbench of the integrator is built yet. The sizing deck of the hand
-sizing (benches/sizing/loop.sp.j2, OTA model, section 4) already keeps the
-first two rules, but it is a check of the model and not a sign-off bench. The
-rules below come from the cases of the second plan review that hold
-(Integrator loop cases, sections 2 to 4) and bind the benches and cells that
-will be built. Each rule stays listed in signoff/pending under kahsettle:miss
-until its part exists and a run shows it.
+The ac bench (benches/ac.sp) is the first testbench of the integrator, and
+`signoff run` measures gain, ugf and pm with it on the schematic at every
+corner (OTA and switches, section 4). It keeps the first two rules of the
+table below. The step, integ, loop and sample benches are not built yet. The
+rules come from the cases of the second plan review that hold (Integrator loop
+cases, sections 2 to 4) and bind the benches and cells still to be built. Each
+rule stays listed in signoff/pending under kahsettle:miss until every part it
+binds exists and a run shows it.
 
 ## 2 Rules
 
@@ -21,10 +22,9 @@ The rules are listed in the table below with the part that must keep them.
 | switches cell | The input switches have bootstrapped gates, and the switch from the summing nodes to vcmi is sized and checked at its own level. | review-switch-overdrive |
 | switches bench | The bench samples 0.5 V differential of both signs around the stated input common mode at every corner and compares the transferred charge with Cs times the input to 0.05 %. | review-switch-overdrive |
 
-The hand sizing sets vcmi to 1.30 V, and with the cascoded tail the lower end
-of its input common-mode range reaches 1.234 V at ss, 1.8 V, 125 C (OTA
-model, section 3).
-That level lies inside the band from 0.62 V to 1.28 V where a regular
+The sizing search sets vcmi to 1.37 V, and the lower end of the input
+common-mode range reaches 1.242 V at ss, 1.8 V, 125 C (OTA and switches,
+section 3). That level lies inside the band from 0.62 V to 1.28 V where a regular
 transmission gate leaves more than 0.05 % of a step after 9.6 ns at ss,
 1.62 V, -40 C (Integrator loop cases, section 4), so S1 and S2 are
 bootstrapped nfet_01v8 and are checked at vcmi.

@@ -88,9 +88,10 @@ reference.
 
 ## 2 Hand sizing
 
-The hand sizing of design/ota.toml is the first point at which the model is
-checked. It stays marked as a hand estimate until the sizing search replaces
-it. The groups are listed in the table below, with fingers of 2 um per side
+The hand sizing, kept as tests/cases/ota/hand.toml, is the first point at
+which the model is checked. The sizing search has since replaced it in
+design/ota.toml (OTA and switches, section 2), and it stays as the case of the
+comparisons below. The groups are listed in the table below, with fingers of 2 um per side
 for the output branch.
 
 | Group | L (um) | Fingers | Group | L (um) | Fingers |
@@ -109,7 +110,7 @@ Cr = 50 fF. S1 to S4 are bootstrapped nfet_01v8 of 2, 3, 4 and 4 fingers of
 
 ## 3 Predicted figures
 
-The figures below were printed by `kahsettle ota design/ota.toml --corner
+The figures below were printed by `kahsettle ota tests/cases/ota/hand.toml --corner
 CORNER --vdd V` on 2026-12-21, with the tables of `kahsettle gmid` built the
 same day. Every device is saturated at these six points.
 
@@ -162,7 +163,7 @@ the current of each side.
 
 ## 4 Model against ngspice
 
-The sizing deck is rendered from design/ota.toml by `ota.sizing_deck` and run
+The sizing deck is rendered from the hand sizing by `ota.sizing_deck` and run
 with ngspice-45. It holds the whole OTA with its bias network from the 10 uA
 reference, Cs, CI, CL and Cc as bench capacitors, S2 and S4 as real
 bootstrapped devices with their gates held at DC, S1 and S3 off, the DC

@@ -20,7 +20,7 @@ not built yet names that part.
 | DR10 | slew prediction tables at three corners only | the slew_prediction row of signoff/integrator.limits.toml runs at tt_1v80_27c with its reason; the slew bench is not built yet |
 | DR11 | runs outside CI too long for an issue | not built yet: signoff/crossings.toml and make mc; the fault entries already live in signoff/faults.toml |
 | DR12 | feedback DAC absent from the summing nodes | the case is shown by `tests/cases/review/run.sh dac_load` (Integrator loop cases, section 3); benches/ac.sp drives the Cs bottom plates to vdacp and vdacn through S4, so no DAC capacitance is added at the summing nodes; not built yet: the shared circuit include of the ac, step, integ and loop benches |
-| DR13 | transmission gates without overdrive at 1.62 V | the switch case is shown by `tests/cases/review/run.sh switch_ron` at ss 1.62 -40, ss 1.62 125 and tt 1.8 27 (Integrator loop cases, section 4); the bootstrapped nfet_01v8 and the LVT transmission gate are characterised by the switch tables of the gm/ID tables document, section 3 (tests/test_switch_tables.py: `test_boot_against_operating_point`, `test_tgate_against_operating_point`, `test_junction_against_operating_point`, `test_gds_reads_low_against_terminals`); vcm and vcmi are stated in design/ota.toml (0.75 V and 1.30 V); not built yet: the switches cell with its bootstrap circuits, and the sample bench with its row integrator:spec:sample |
+| DR13 | transmission gates without overdrive at 1.62 V | the switch case is shown by `tests/cases/review/run.sh switch_ron` at ss 1.62 -40, ss 1.62 125 and tt 1.8 27 (Integrator loop cases, section 4); the bootstrapped nfet_01v8 and the LVT transmission gate are characterised by the switch tables of the gm/ID tables document, section 3 (tests/test_switch_tables.py: `test_boot_against_operating_point`, `test_tgate_against_operating_point`, `test_junction_against_operating_point`, `test_gds_reads_low_against_terminals`); vcm and vcmi are stated in design/ota.toml (0.76 V and 1.37 V from the sizing search); not built yet: the switches cell with its bootstrap circuits, and the sample bench with its row integrator:spec:sample |
 | DR14 | A beta product taken as the loop gain | the case is shown by `tests/cases/review/run.sh loopgain_ideal` (Integrator loop cases, section 2); benches/ac.sp takes ugf_mhz and pm_deg from the two-port loop gain and prints A beta only as abeta_mhz, which reads low (tests/test_ac_bench.py `test_loop_figures_against_hand`); not built yet: the integ and loop benches |
 | DR15 | p2 switches inside the integration loop | the OTA model counts the S1 and S2 junctions at the summing node and S2 + S4 in series with Cs from the switch tables, and prints r_s2s4_worst_ohm (OTA model, sections 1 and 3); the sizing search sizes S1 to S4 with the OTA and holds S2 + S4 below 300 ohm at every point (168 ohm at worst, OTA and switches, section 3); the ac bench holds S2 and S4 as bootstrapped devices of the switches cell; not built yet: the switch terms of kahsettle/settling.py and the bootstrap circuits |
 | DR16 | sample bench passing where the modulator fails | the sizing search holds the S1 + S3 time constant on Cs to 1.2 ns or less (0.22 ns at worst, OTA and switches, section 3); not built yet: the sample bench, which starts in p2 at the opposite full scale, samples levels from 0.55 V to 1.05 V and reads the charge after S1 opens |

@@ -86,7 +86,7 @@ anywhere between neighbouring levels.
 
 The settle row steps 0.2 V differential, so each side moves 0.1 V at
 Cs/CI = 1. That is level 0.4, exactly the linear limit at Veff = 200 mV. The
-input pair of the hand estimate in design/ota.toml reaches only 147 mV at ss,
+input pair of the hand estimate (tests/cases/ota/hand.toml) reaches only 147 mV at ss,
 125 C, so the step partially slews there. `kahsettle settling --veff 0.147`
 gives 1.703 at level 0.4 and 0.5 % against 1.687 for a linear step, which is
 about 1 % more bandwidth.

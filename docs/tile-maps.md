@@ -139,3 +139,9 @@ instance name, without m), preceded by every subcircuit below it, each exactly
 once, because a testbench includes the top cell's file alone. The file is
 flattened and compared with the floor plan and its maps before it replaces the
 last one, device by device and net by net.
+
+Every MOS device line carries the drain and source area and perimeter of one
+finger with 0.29 um of diffusion beside the gate (ad = as = 0.29 um x w,
+pd = ps = 2 (w + 0.29 um)), the same values the gm/ID and switch tables were
+built with. Without them the kit's models take no junction, and the schematic
+read the loop crossover about 5 % high.
