@@ -300,7 +300,7 @@ def flatten(path, top):
                 raise TileError(f"{where}: unreadable device line") from None
             written = " " + " ".join(f"{key}={params[key]}" for key in ("ad", "as", "pd", "ps") if key in params)
             extra = set(params) - {"w", "l", "ad", "as", "pd", "ps"}
-            if extra or written.rstrip() != netlist.junctions(tiles.Unit("", target, "", w, l, {})).rstrip():
+            if extra or written.rstrip() != netlist.junctions(target, w).rstrip():
                 found = " ".join(sorted(extra)) or written.strip() or "no junctions"
                 raise TileError(f"{where}: device line carries {found}, not the junctions of its finger")
             result[(target, round(w, 6), round(l, 6), tuple(nets))] += 1

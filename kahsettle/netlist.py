@@ -26,17 +26,17 @@ def subcircuit(tilemap):
     for row, column, unit in sorted(tilemap.units(), key=lambda item: (item[0], item[1])):
         terminals = DEVICES[unit.device][1]
         nets = " ".join(unit.nets[terminal] for terminal in terminals)
-        yield f"X{unit.letter}_{row}_{column} {nets} {unit.device} w={unit.w:g} l={unit.l:g}{junctions(unit)}"
+        yield f"X{unit.letter}_{row}_{column} {nets} {unit.device} w={unit.w:g} l={unit.l:g}{junctions(unit.device, unit.w)}"
     yield f".ends {tilemap.cell}"
 
 
 # The kit's wrapper takes no junction without these, so a schematic would
 # leave out the drain and source capacitance that the tables and the model count.
-def junctions(unit):
-    if DEVICES[unit.device][0] != "mos":
+def junctions(device, w):
+    if DEVICES[device][0] != "mos":
         return ""
-    area = gmid.DIFFUSION_UM * unit.w
-    perimeter = 2 * (unit.w + gmid.DIFFUSION_UM)
+    area = gmid.DIFFUSION_UM * w
+    perimeter = 2 * (w + gmid.DIFFUSION_UM)
     return f" ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}"
 
 

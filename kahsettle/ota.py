@@ -1035,9 +1035,7 @@ def sizing_deck(sizing, corner_name, vdd, kit=gmid.KIT, resistors=None):
             device_line(f"s3{side}", "vcm",        "0",   f"bot{side}", "0", switch_group("s3", sizing.switches["s3"])),
             device_line(f"s4{side}", f"bot{side}", "gs4", f"dac{side}", "0", switch_group("s4", sizing.switches["s4"])),
         ]
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(BENCHES), undefined=jinja2.StrictUndefined,
-                                     keep_trailing_newline=True)
-    return environment.get_template("loop.sp.j2").render(
+    return sizing_templates().get_template("loop.sp.j2").render(
         title=f"hand-sized OTA in the integrator {corner_name} vdd={vdd:g}"
               + ("" if resistors is None else ", switches as resistors"), library=gmid.library(kit),
         process=process, temp=f"{temp:g}", vdd=f"{vdd:g}", iref=f"{sizing.iref:g}", vcmi=f"{sizing.vcmi:g}",
@@ -1045,12 +1043,15 @@ def sizing_deck(sizing, corner_name, vdd, kit=gmid.KIT, resistors=None):
         cc=f"{sizing.cc:g}", cmc_start=0.7, bias=bias_lines, core=core_lines, switches=switch_lines)
 
 
+def sizing_templates():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(BENCHES), undefined=jinja2.StrictUndefined,
+                              keep_trailing_newline=True)
+
+
 def held_step_deck(sizing, corner_name, vdd, netlist, kit=gmid.KIT):
     """Held-phase DAC step of the integrator schematic, the bootstrapped gates boost x VDD above their levels."""
     process, temp = gmid.corner(corner_name)
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(BENCHES), undefined=jinja2.StrictUndefined,
-                                     keep_trailing_newline=True)
-    return environment.get_template("held_step.sp.j2").render(
+    return sizing_templates().get_template("held_step.sp.j2").render(
         title=f"integrator schematic, held DAC step {corner_name} vdd={vdd:g}", library=gmid.library(kit),
         process=process, temp=f"{temp:g}", netlist=Path(netlist).resolve(), vdd=f"{vdd:g}",
         iref=f"{sizing.iref:g}", vcmi=f"{sizing.vcmi:g}", vcm=f"{sizing.vcm:g}", step_half=STEP / 2,

@@ -9,7 +9,8 @@ from dataclasses import dataclass, field
 from fractions import Fraction
 from pathlib import Path
 
-PREFIX = "sky130_fd_pr__"
+from .gmid import PREFIX
+
 DEVICES = {
     "sky130_fd_pr__nfet_01v8":      ("mos", ("d", "g", "s", "b")),
     "sky130_fd_pr__pfet_01v8":      ("mos", ("d", "g", "s", "b")),
