@@ -13,19 +13,20 @@ CONFIG     = signoff/integrator.toml
 
 # Cells with a layout, arrays whose maps follow the sizing, composite cells
 CELLS     = pair caps
-ARRAYS    = pair tailstack pstack nstack nbias pbias switches
-FLOORS    = ota integrator
+BOOTS     = boot1n boot1p boot2n boot2p boot3n boot3p boot4n boot4p
+ARRAYS    = pair tailstack pstack nstack nbias pbias swarray cmfbn cmfbp $(BOOTS)
+FLOORS    = ota switches cmfb integrator
 
 GENERATED = $(ARRAYS:%=design/%.tiles)
-MAPS      = $(GENERATED) design/caps.tiles
+MAPS      = $(GENERATED) design/caps.tiles design/cmfbcap.tiles
 LAYOUTS   = $(CELLS:%=design/%.tiles)
 GDS       = $(CELLS:%=build/gds/%.gds)
-SPICE     = $(CELLS:%=build/spice/%.spice) build/spice/switches.spice $(FLOORS:%=build/spice/%.spice)
+SPICE     = $(CELLS:%=build/spice/%.spice) $(FLOORS:%=build/spice/%.spice)
 LEAVES    = build/leaf/.stamp
 TABLES    = build/gmid/.stamp
 TOOL      = $(wildcard kahsettle/*.py)
 
-.PHONY: all build leaves maps search study tables model signoff check clean
+.PHONY: all build boost leaves maps search study tables model signoff check clean
 
 all: study model signoff
 
@@ -75,9 +76,18 @@ build/modulator/summary.txt: $(TOOL)
 
 tables: $(TABLES)
 
-$(TABLES): kahsettle/gmid.py kahsettle/switch_tables.py $(wildcard benches/gmid/*)
+$(TABLES): kahsettle/kit.py kahsettle/gmid.py kahsettle/switch_tables.py $(wildcard benches/gmid/*)
 	$(KAHSETTLE) gmid --out build/gmid
 	touch $@
+
+# ==============================================================================
+# Bootstrap drive for the held-phase benches
+# ==============================================================================
+
+boost: benches/boost.inc
+
+benches/boost.inc: build/spice/switches.spice benches/bootstrap.sp kahsettle/bootstrap.py
+	$(KAHSETTLE) bootstrap
 
 # ==============================================================================
 # OTA model at the table corners, sizing search
@@ -101,10 +111,10 @@ search: $(TABLES)
 # Sign-off and tests
 # ==============================================================================
 
-signoff: build
+signoff: build boost
 	$(SIGNOFF) run $(CONFIG)
 
-check: build tables
+check: build tables boost
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run $(CONFIG)
 

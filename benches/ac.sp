@@ -6,20 +6,21 @@ integrator loop gain, p2 held
 * ==============================================================================
 * Levels
 * ==============================================================================
-* Copied from design/ota.toml [conditions] and [cmfb]
-.param vcm_v   = 0.76
-.param vcmi_v  = 1.37
+* Copied from design/ota.toml [conditions]. The corner's vdd comes from the
+* runner, so the deck never defines it.
+.param vcm_v   = 0.79
+.param vcmi_v  = 1.35
 .param iref_ua = 10
 .param cl_pf   = 0.5
-.param cc_ff   = 100
 
-* Default for a run by hand, which the corner's vdd overrides
-.param vdd     = 1.8
+* Gate-source voltage of each bootstrapped switch as a fraction of vdd
+.include $ROOT/benches/boost.inc
 
 * ==============================================================================
 * Block
 * ==============================================================================
-xdut  vdd 0 vip vin vcmi vdacp vdacn sump sumn outp outn cmc ibias
+xdut  vdd 0 vip vin vcmi vcm vdacp vdacn sump sumn outp outn cmc ibias
++     p1 p1b p1d p1db p2 p2b p2d p2db
 +     bs1p bs1n bs2p bs2n bs3p bs3n bs4p bs4n integrator
 
 * ==============================================================================
@@ -35,29 +36,36 @@ vdacp   vdacp  0      {vcm_v}
 vdacn   vdacn  0      {vcm_v}
 
 * ==============================================================================
+* Clocks held in p2
+* ==============================================================================
+vp1     p1     0      0
+vp1b    p1b    0      {vdd}
+vp1d    p1d    0      0
+vp1db   p1db   0      {vdd}
+vp2     p2     0      {vdd}
+vp2b    p2b    0      0
+vp2d    p2d    0      {vdd}
+vp2db   p2db   0      0
+
+* ==============================================================================
 * Switch gates in p2
 * ==============================================================================
-* S1 and S3 are held off at vss. The bootstrapped gates of S2 and S4 have no DC
-* level of their own in a held phase, so each is set through a 1e12 H servo at
-* its level plus VDD and floats at ac, as on its boost capacitor.
-vbs1p   bs1p   0      0
-vbs1n   bs1n   0      0
-vbs3p   bs3p   0      0
-vbs3n   bs3n   0      0
-vboost2 boost2 0      {vcmi_v + vdd}
-vboost4 boost4 0      {vcm_v + vdd}
+* S1 and S3 are off, their gates held low by their own bootstrap circuits. A
+* bootstrapped gate that is on has no DC level of its own, so S2 and S4 are set
+* through a 1e12 H servo at their level plus the bootstrap's measured drive,
+* and float at ac as on the boost capacitor.
+vboost2 boost2 0      {vcmi_v + boost_s2 * vdd}
+vboost4 boost4 0      {vcm_v + boost_s4 * vdd}
 lbs2p   boost2 bs2p   1e12
 lbs2n   boost2 bs2n   1e12
 lbs4p   boost4 bs4p   1e12
 lbs4n   boost4 bs4n   1e12
 
 * ==============================================================================
-* Load and CMFB sensing capacitors
+* Load
 * ==============================================================================
 clp     outp   0      {cl_pf * 1e-12}
 cln     outn   0      {cl_pf * 1e-12}
-ccp     outp   cmc    {cc_ff * 1e-15}
-ccn     outn   cmc    {cc_ff * 1e-15}
 
 * ==============================================================================
 * DC servos, open above 1 Hz

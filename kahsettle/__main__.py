@@ -10,12 +10,13 @@ import subprocess
 import sys
 import tempfile
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy
 
-from . import assemble, gmid, maps, modulator, netlist, ota, place, search, settling, tiles
+from . import (assemble, bootstrap, gmid, maps, modulator, netlist, ota, place, search, settling,
+               switch_tables, tiles)
 
 
 def leaves(args):
@@ -115,12 +116,43 @@ def modulator_study(args):
     print(f"wrote {', '.join(str(path) for path in written)}")
 
 
+def build_tables(out_dir, kit_name, jobs=None):
+    workers = len(os.sched_getaffinity(0)) if jobs is None else jobs
+    if not isinstance(workers, int) or workers < 1:
+        raise gmid.GmidError(f"--jobs must be a whole number of at least 1, got {workers!r}")
+
+    # Every model is looked up first, so a wrong kit or device costs no ngspice start.
+    # Device tables are queued ahead of the shorter switch decks.
+    tasks = gmid.table_jobs(out_dir, kit_name) + switch_tables.table_jobs(out_dir, kit_name)
+    gmid.ngspice_version()
+
+    written = []
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        pending = [pool.submit(task) for task in tasks]
+        while pending:
+            done, pending = wait(pending, return_when=FIRST_COMPLETED)
+            for future in done:
+                if future.exception() is not None:
+                    for other in pending:
+                        other.cancel()
+                    raise future.exception()
+                written.append(future.result())
+                print(f"table {future.result()}")
+    return written
+
+
+def plot_tables(tables_dir, out_dir, kit_name):
+    devices = gmid.plot_tables(tables_dir, kit_name)
+    switches = switch_tables.load_set(tables_dir, kit_name)
+    return [*gmid.plot(devices, out_dir), switch_tables.plot(switches, Path(out_dir) / "switch_resistance.png")]
+
+
 def gmid_tables(args):
     single = (args.device, args.corner, args.w)
     if args.plot:
         if any(value is not None for value in single):
             raise gmid.GmidError("--plot draws the whole set and takes no --device, --corner or --w")
-        for path in gmid.plot(args.tables, args.out or "docs/figures/gmid", args.kit):
+        for path in plot_tables(args.tables, args.out or "docs/figures/gmid", args.kit):
             print(f"figure {path}")
         return
 
@@ -129,7 +161,7 @@ def gmid_tables(args):
         raise gmid.GmidError("give --device, --corner and --w together, or none of them for the whole set")
     wall, cpu = time.perf_counter(), gmid.cpu_seconds()
     if args.device is None:
-        count = len(gmid.build_set(out_dir, args.kit, args.jobs))
+        count = len(build_tables(out_dir, args.kit, args.jobs))
     else:
         print(f"table {gmid.build(args.device, args.corner, args.w, out_dir, args.kit)}")
         count = 1
@@ -217,6 +249,15 @@ def sizing_search(args):
         print(f"  {name:<13s} {value:10.4g}  {sense} {bound:g}  at {search.point_name(*point[:2])}")
     print(f"wrote {args.out} in {time.perf_counter() - wall:.1f} s wall, {gmid.cpu_seconds() - cpu:.1f} s CPU "
           f"with {jobs} job{'s' if jobs > 1 else ''}")
+
+
+def bootstrap_bench(args):
+    wall = time.perf_counter()
+    results = bootstrap.run(bootstrap.CORNERS, args.netlist, args.bench, args.out, args.kit, args.jobs)
+    picked, report = bootstrap.write(results, args.netlist, args.include, args.out)
+    for switch, (ratio, name) in picked.items():
+        print(f"boost_{switch} = {bootstrap.floor4(ratio):.4f}  (least at {name})")
+    print(f"wrote {args.include} and {report} in {time.perf_counter() - wall:.1f} s wall")
 
 
 def main(argv=None):
@@ -316,11 +357,20 @@ def main(argv=None):
     command.add_argument("--jobs", type=int, help="parallel model runs (default: CPUs available)")
     command.set_defaults(run=sizing_search)
 
+    command = commands.add_parser("bootstrap", help="bootstrap bench at the table corners, writes boost.inc")
+    command.add_argument("--netlist", default="build/spice/switches.spice")
+    command.add_argument("--bench", default="benches/bootstrap.sp")
+    command.add_argument("--include", default="benches/boost.inc")
+    command.add_argument("--out", default="build/bootstrap")
+    command.add_argument("--kit", default=gmid.KIT)
+    command.add_argument("--jobs", type=int, default=bootstrap.JOBS, help="ngspice runs at once, 1 or 2")
+    command.set_defaults(run=bootstrap_bench)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
     except (tiles.TileError, settling.SettlingError, modulator.ModulatorError, gmid.GmidError,
-            ota.OtaError, search.SearchError) as error:
+            ota.OtaError, search.SearchError, bootstrap.BootstrapError) as error:
         print(f"kahsettle: {error}", file=sys.stderr)
         return 1
     return 0

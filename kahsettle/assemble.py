@@ -286,6 +286,9 @@ def flatten(path, top):
         for instance, nets, target, params, where in body:
             nets = [mapping.get(net, prefix + net) for net in nets]
             if target in cells:
+                if params:
+                    raise TileError(f"{where}: instance {instance} of {target} carries "
+                                    f"{' '.join(sorted(params))}, but an own subcircuit takes no parameter")
                 inner_ports = cells[target][0]
                 if len(inner_ports) != len(nets):
                     raise TileError(f"{where}: {instance} gives {len(nets)} nets to {target}, "
@@ -296,14 +299,15 @@ def flatten(path, top):
                 raise TileError(f"{where}: {target} is neither a subcircuit of the file nor a kit device")
             try:
                 w, l = float(params["w"]), float(params["l"])
+                fingers = netlist.multiplier(params)
             except (KeyError, ValueError):
                 raise TileError(f"{where}: unreadable device line") from None
             written = " " + " ".join(f"{key}={params[key]}" for key in ("ad", "as", "pd", "ps") if key in params)
-            extra = set(params) - {"w", "l", "ad", "as", "pd", "ps"}
+            extra = set(params) - {"w", "l", "ad", "as", "pd", "ps", "m", "mult"}
             if extra or written.rstrip() != netlist.junctions(target, w).rstrip():
                 found = " ".join(sorted(extra)) or written.strip() or "no junctions"
                 raise TileError(f"{where}: device line carries {found}, not the junctions of its finger")
-            result[(target, round(w, 6), round(l, 6), tuple(nets))] += 1
+            result[(target, round(w, 6), round(l, 6), tuple(nets))] += fingers
         return result
 
     return walk(top, {port: port for port in cells[top][0]}, "", 0)

@@ -23,6 +23,7 @@ class Group:
     size: str
     sides: tuple    # one (d, g, s, b) for a single group, two for the sides of a matched pair
     role: str
+    count: str = "" # key of the finger count where the size group states none
 
 
 @dataclass(frozen=True)
@@ -37,10 +38,87 @@ class Array:
     order_note: str = ""
     rows: int = 0           # top-half rows of each band, 0 to choose them by area
     shared: bool = False    # groups of one size may share a row
+    rail: str = ""          # net of the dummies, the supply of the polarity unless given
 
 
 def side(d, g, s, b):
     return {"d": d, "g": g, "s": s, "b": b}
+
+
+# ==============================================================================
+# CMFB switches and bootstrap circuits
+# ==============================================================================
+# Each side's refresh capacitor Cr has an output plate crX_out and a cmc plate
+# crX_cmc. In p1 they go to vcm and cmref, in p2 to the output and cmc. The
+# transmission gates are LVT, because the regular gates have a dead band at
+# vcm at 1.62 V. The dummies on cmc close as the p2 gates open and take back
+# about half of their channel charge.
+
+def cmfb_arrays():
+    arrays = []
+    for polarity, name, rail, on1, on2, off2 in (("n", "cmfbn", "vss", "p1", "p2", "p2b"),
+                                                 ("p", "cmfbp", "vdd", "p1b", "p2b", "p2")):
+        size, dummy = f"cmfb.switch_{polarity}", f"cmfb.dummy_{polarity}"
+        gates = sorted({on1, on2, off2})
+        arrays.append(Array(
+            cell=name, title=f"CMFB transmission gates, {'NMOS' if polarity == 'n' else 'PMOS'} halves",
+            polarity=polarity,
+            ports=("outp", "outn", "cmc", "cmref", "vcm", "crp_out", "crp_cmc", "crn_out", "crn_cmc",
+                   *gates, rail),
+            rings=((("ptap" if polarity == "n" else "ntap"), rail),),
+            groups=(Group(size, (side("crp_out", on1, "vcm", rail), side("crn_out", on1, "vcm", rail)),
+                          "refresh to vcm"),
+                    Group(size, (side("crp_cmc", on1, "cmref", rail), side("crn_cmc", on1, "cmref", rail)),
+                          "refresh to cmref"),
+                    Group(size, (side("outp", on2, "crp_out", rail), side("outn", on2, "crn_out", rail)),
+                          "output plates"),
+                    Group(size, (side("cmc", on2, "crp_cmc", rail), side("cmc", on2, "crn_cmc", rail)),
+                          "cmc plates"),
+                    Group(dummy, (side("cmc", off2, "cmc", rail), side("cmc", off2, "cmc", rail)),
+                          "cmc dummies")),
+            shared=True))
+    return arrays
+
+
+# One circuit per switch type, drawn once and placed for both sides. The PMOS
+# devices sit in a well tied to the boost capacitor top, which rises a level
+# above vdd while the switch is on.
+BOOTSTRAP_NMOS = (
+    ("mb",  "bottom to vss while off",       ("bottom", "clkb", "vss", "vss")),
+    ("mi",  "level to bottom while on",      ("level", "gate", "bottom", "vss")),
+    ("mxn", "x to bottom while on",          ("x", "clk", "bottom", "vss")),
+    ("mg1", "gate discharge",                ("gate", "x", "y", "vss")),
+    ("mg2", "gate discharge to vss",         ("y", "clkb", "vss", "vss")),
+    ("mg3", "discharge clamp",               ("y", "gate", "bottom", "vss")),
+)
+BOOTSTRAP_PMOS = (
+    ("mc",  "top charge from vdd",           ("vdd", "gate", "top", "top")),
+    ("mp",  "top to gate while on",          ("gate", "x", "top", "top")),
+    ("my",  "x to vdd while off",            ("x", "clk", "vdd", "top")),
+    ("mxp", "x to bottom while on",          ("x", "clkb", "bottom", "top")),
+)
+
+
+def bootstrap_arrays():
+    arrays = []
+    for switch in ("s1", "s2", "s3", "s4"):
+        number = switch[1]
+        groups = [Group("bootstrap.nmos", (side(*nets),), role, f"bootstrap.{switch}.{name}")
+                  for name, role, nets in BOOTSTRAP_NMOS]
+        groups.append(Group("bootstrap.cap", (side("bottom", "top", "bottom", "vss"),), "boost capacitor",
+                            f"bootstrap.{switch}.cap"))
+        arrays.append(Array(
+            cell=f"boot{number}n", title=f"bootstrap of S{number}, NMOS devices and boost capacitor",
+            polarity="n", ports=("gate", "level", "clk", "clkb", "top", "bottom", "x", "y", "vss"),
+            rings=(("ptap", "vss"),), groups=tuple(groups), shared=True))
+        arrays.append(Array(
+            cell=f"boot{number}p", title=f"bootstrap of S{number}, PMOS devices in the boosted well",
+            polarity="p", ports=("gate", "clk", "clkb", "top", "bottom", "x", "vdd"),
+            rings=(("ntap", "top"),),
+            groups=tuple(Group("bootstrap.pmos", (side(*nets),), role, f"bootstrap.{switch}.{name}")
+                         for name, role, nets in BOOTSTRAP_PMOS),
+            shared=True, rail="top"))
+    return arrays
 
 
 # ==============================================================================
@@ -54,25 +132,32 @@ ARRAYS = (
                         "input pair"),),
           order=("gp", "vss", "gn", "dp", "tail", "dn", "vdd"),
           order_note="shields between the gates and between the drains", rows=1),
-    Array(cell="tailstack", title="tail and tail cascode", polarity="n",
-          ports=("tail", "middle", "ibias", "vbnct", "vss"), rings=(("ptap", "vss"),),
+    Array(cell="tailstack", title="tail and tail cascode with their replica share", polarity="n",
+          ports=("tail", "middle", "ibias", "vbnct", "foldr", "middler", "vss"), rings=(("ptap", "vss"),),
           groups=(Group("tail", (side("middle", "ibias", "vss", "vss"),), "tail"),
-                  Group("tail_cascode", (side("tail", "vbnct", "middle", "vss"),), "tail cascode"))),
+                  Group("tail_cascode", (side("tail", "vbnct", "middle", "vss"),), "tail cascode"),
+                  Group("replica.tail", (side("middler", "ibias", "vss", "vss"),), "replica tail"),
+                  Group("replica.tail_cascode", (side("foldr", "vbnct", "middler", "vss"),),
+                        "replica tail cascode"))),
     Array(cell="pstack", title="PMOS sources and cascodes in one well", polarity="p",
-          ports=("fp", "fn", "outp", "outn", "vbp", "vbpc", "vdd"), rings=(("ntap", "vdd"),),
+          ports=("fp", "fn", "outp", "outn", "vbp", "vbpc", "foldr", "cmref", "vdd"), rings=(("ntap", "vdd"),),
           groups=(Group("psource", (side("fp", "vbp", "vdd", "vdd"), side("fn", "vbp", "vdd", "vdd")),
                         "PMOS sources"),
                   Group("pcascode", (side("outp", "vbpc", "fp", "vdd"), side("outn", "vbpc", "fn", "vdd")),
-                        "PMOS cascodes")),
-          order=("outp", "fp", "vdd", "outn", "fn", "vbp", "vbpc"),
+                        "PMOS cascodes"),
+                  Group("replica.psource", (side("foldr", "vbp", "vdd", "vdd"),), "replica source"),
+                  Group("replica.pcascode", (side("cmref", "vbpc", "foldr", "vdd"),), "replica cascode")),
+          order=("outp", "fp", "vdd", "outn", "fn", "vbp", "vbpc", "foldr", "cmref"),
           order_note="no bus beside its complement"),
     Array(cell="nstack", title="NMOS cascodes and sinks", polarity="n",
-          ports=("outp", "outn", "lowp", "lown", "vbnc", "cmc", "vss"), rings=(("ptap", "vss"),),
+          ports=("outp", "outn", "lowp", "lown", "vbnc", "cmc", "cmref", "lowr", "vss"), rings=(("ptap", "vss"),),
           groups=(Group("ncascode", (side("outp", "vbnc", "lowp", "vss"), side("outn", "vbnc", "lown", "vss")),
                         "NMOS cascodes"),
                   Group("sink", (side("lowp", "cmc", "vss", "vss"), side("lown", "cmc", "vss", "vss")),
-                        "NMOS sinks")),
-          order=("outp", "lowp", "vss", "outn", "lown", "vbnc", "cmc"),
+                        "NMOS sinks"),
+                  Group("replica.ncascode", (side("cmref", "vbnc", "lowr", "vss"),), "replica cascode"),
+                  Group("replica.sink", (side("lowr", "cmref", "vss", "vss"),), "replica sink")),
+          order=("outp", "lowp", "vss", "outn", "lown", "vbnc", "cmc", "cmref", "lowr"),
           order_note="no bus beside its complement"),
     Array(cell="nbias", title="NMOS bias devices", polarity="n",
           ports=("ibias", "vbp", "vbpc", "vbnc", "vbnct", "vss"), rings=(("ptap", "vss"),),
@@ -89,7 +174,7 @@ ARRAYS = (
                   Group("bias.ncbias_source", (side("vbnc", "vbp", "vdd", "vdd"),), "vbnc source"),
                   Group("bias.tcbias_source", (side("vbnct", "vbp", "vdd", "vdd"),), "vbnct source")),
           shared=True),
-    Array(cell="switches", title="switches S1 to S4 of both halves", polarity="n",
+    Array(cell="swarray", title="switches S1 to S4 of both halves", polarity="n",
           ports=("vip", "vin", "vcmi", "vdacp", "vdacn", "sump", "sumn", "csp_top", "csp_bot", "csn_top",
                  "csn_bot", "bs1p", "bs1n", "bs2p", "bs2n", "bs3p", "bs3n", "bs4p", "bs4n", "vss"),
           rings=(("ptap", "vss"),),
@@ -104,6 +189,8 @@ ARRAYS = (
           order=("sump", "csp_top", "vcmi", "csn_top", "sumn", "csp_bot", "vip", "vdacp", "vin", "vdacn",
                  "csn_bot"),
           order_note="no bus beside its complement", shared=True),
+    *cmfb_arrays(),
+    *bootstrap_arrays(),
 )
 NAMES = tuple(array.cell for array in ARRAYS)
 
@@ -142,6 +229,12 @@ def device_name(array, group, where):
     return name
 
 
+def finger_count(sizing, key):
+    table, _, name = key.rpartition(".")
+    group = tiles.size_group(sizing, table)
+    return None if group is None else group.get(name)
+
+
 def letters(array, sizing):
     result = []
     names = iter(string.ascii_uppercase)
@@ -153,6 +246,9 @@ def letters(array, sizing):
         device = device_name(array, table, where)
         w, l = tiles.unit_size(sizing, group.size, "mos", where)
         count = table.get("fingers")
+        if group.count:
+            where = f"{group.count} in design/ota.toml"
+            count = finger_count(sizing, group.count)
         if not isinstance(count, int) or isinstance(count, bool) or count < 1:
             raise TileError(f"{where}: fingers must be a whole number of at least 1, got {count!r}")
         named = [Letter(next(names), group.size, device, w, l, nets, count, group.role) for nets in group.sides]
@@ -449,7 +545,7 @@ def layout(array, sizing):
 
 def text(array, sizing):
     named, bands, dummies, rows, held, exempt = layout(array, sizing)
-    rail = "vdd" if array.polarity == "p" else "vss"
+    rail = array.rail or ("vdd" if array.polarity == "p" else "vss")
     entries = [(letter.letter, letter.device, letter.size, letter.nets) for letter in named]
     for band in bands:
         first = band.letters[0]

@@ -67,6 +67,23 @@ BIAS_GROUPS = ("reference", "pbias_sink", "pbias", "pcbias_sink", "pcbias", "ncb
                "tcbias_source", "tcbias")
 DEVICE_KEYS = ("device", "w_finger_um", "l_um", "fingers")
 
+# The replica copies one output branch with its share of the tail, so each of
+# its counts is the copied count over the scale, or over twice it for the tail
+REPLICA_SHARES = {"tail": 2, "tail_cascode": 2, "psource": 1, "pcascode": 1, "ncascode": 1, "sink": 1}
+
+# CMFB capacitors in units of the kit's typical MIM model
+MIM_DEVICE     = gmid.PREFIX + "cap_mim_m3_1"
+MIM_DENSITY    = 2.0        # fF/um2
+MIM_FRINGE     = 0.15       # um on each side
+UNIT_TOLERANCE = 0.01
+CMFB_SWITCHES  = {"switch_n": 1, "switch_p": -1, "dummy_n": 1, "dummy_p": -1}
+
+# Recharge current of one bootstrap circuit, drawn from vdd by each of the
+# eight bootstrapped switches. 4 uA is the held-out prototype's figure, taken
+# until the bootstrap bench measures it.
+BOOTSTRAP_CURRENT  = 4e-6
+BOOTSTRAP_SWITCHES = 8
+
 
 # ==============================================================================
 # Sizing
@@ -99,10 +116,16 @@ class Sizing:
     vstep: float
     cc: float
     cr: float
-    replica_fingers: int
+    replica_scale: int
+    replica: dict
     switches: dict
     boost: float
     source: dict = field(default_factory=dict)
+
+    @property
+    def cmfb_capacitance(self):
+        """Capacitance from each output to cmc in p2, where Cr sits beside Cc."""
+        return self.cc + self.cr
 
 
 def positive(name, value, integer=False):
@@ -115,9 +138,9 @@ def positive(name, value, integer=False):
     return value
 
 
-def section(data, name, path):
+def section(data, name, path, parent=""):
     if name not in data or not isinstance(data[name], dict):
-        raise OtaError(f"{path} has no [{name}] table")
+        raise OtaError(f"{path} has no [{parent + '.' if parent else ''}{name}] table")
     return data[name]
 
 
@@ -132,6 +155,38 @@ def read_group(name, table, path):
     return Group(name, part.name, positive(f"{name}.w_finger_um", table["w_finger_um"]),
                  positive(f"{name}.l_um", table["l_um"]),
                  positive(f"{name}.fingers", table["fingers"], integer=True))
+
+
+def read_replica(name, table, copied, path):
+    group = read_group(f"replica.{name}", table, path)
+    for key, own, held in (("device", group.device, copied.device), ("w_finger_um", group.w, copied.w),
+                           ("l_um", group.l, copied.l)):
+        if own != held:
+            raise OtaError(f"{path}: replica.{name}.{key} is {own!r}, but the [{name}] group it copies holds "
+                           f"{held!r}")
+    return group
+
+
+def read_capacitor_units(cmfb, path):
+    """Checks that Cc and Cr are whole numbers of the MIM unit they state."""
+    unit = section(cmfb, "cap_unit", path, "cmfb")
+    if unit.get("device") != MIM_DEVICE:
+        raise OtaError(f"{path}: cmfb.cap_unit.device is {unit.get('device')!r}, not {MIM_DEVICE}")
+    width = positive("cmfb.cap_unit.unit_w_um", unit.get("unit_w_um"))
+    length = positive("cmfb.cap_unit.unit_l_um", unit.get("unit_l_um"))
+    each = MIM_DENSITY * (width + MIM_FRINGE) * (length + MIM_FRINGE)
+    for key, count_key in (("cc_ff", "cc_units"), ("cr_ff", "cr_units")):
+        value = positive(f"cmfb.{key}", cmfb.get(key))
+        count = positive(f"cmfb.{count_key}", cmfb.get(count_key), integer=True)
+        if not math.isclose(count * each, value, rel_tol=UNIT_TOLERANCE):
+            raise OtaError(f"{path}: cmfb.{key} is {value:g} fF, but {count} units of {each:.4g} fF make "
+                           f"{count * each:.4g} fF")
+
+
+def replica_misfits(sizing):
+    """Replica groups whose count is not the copied count over its share of the scale."""
+    return [name for name, share in REPLICA_SHARES.items()
+            if sizing.replica[name].fingers * share * sizing.replica_scale != sizing.groups[name].fingers]
 
 
 def read(path):
@@ -183,6 +238,17 @@ def read(path):
     if not 0.85 <= boost <= 1.0:
         raise OtaError(f"{path}: switches.boost {boost} lies outside 0.85 to 1.0 of VDD")
 
+    # CMFB capacitors, switches and replica
+    read_capacitor_units(cmfb, path)
+    for name, sign in CMFB_SWITCHES.items():
+        group = read_group(f"cmfb.{name}", section(cmfb, name, path, "cmfb"), path)
+        if group.polarity != sign:
+            raise OtaError(f"{path}: cmfb.{name} must be {'an NMOS' if sign > 0 else 'a PMOS'} device")
+    scale = positive("cmfb.replica_scale", cmfb.get("replica_scale"), integer=True)
+    replica_table = section(data, "replica", path)
+    replica = {name: read_replica(name, section(replica_table, name, path, "replica"), groups[name], path)
+               for name in REPLICA_SHARES}
+
     return Sizing(
         groups=groups, bias=bias_groups,
         vcm=value(conditions, "vcm_v", "conditions.vcm_v"),
@@ -195,8 +261,7 @@ def read(path):
         vstep=value(conditions, "vstep_v", "conditions.vstep_v"),
         cc=value(cmfb, "cc_ff", "cmfb.cc_ff") * 1e-15,
         cr=value(cmfb, "cr_ff", "cmfb.cr_ff") * 1e-15,
-        replica_fingers=positive("cmfb.replica_fingers", cmfb.get("replica_fingers"), integer=True),
-        switches=switch_fingers, boost=boost, source=data.get("source", {}))
+        replica_scale=scale, replica=replica, switches=switch_fingers, boost=boost, source=data.get("source", {}))
 
 
 # ==============================================================================
@@ -538,7 +603,9 @@ def half_circuit(solution, sizing, switch, omega):
     net.transconductance(None, FOLD, SUM, pair["gm"])
     net.admittance(FOLD, None, pair["gds"])
     output_branch(net, FOLD, OUT, LOW, points, caps)
-    net.capacitance(OUT, None, sizing.cc)
+
+    # Cc and Cr to cmc, which a differential signal leaves at rest
+    net.capacitance(OUT, None, sizing.cmfb_capacitance)
     return net.y
 
 
@@ -686,8 +753,8 @@ def cm_network(solution, sizing, switch, frequencies):
 
     output_branch(net, CM_FOLD, CM_OUT, CM_LOW, points, caps)
 
-    # Sensing capacitor to cmc, which drives the sink gate of this half
-    net.capacitance(CM_OUT, CM_CMC, sizing.cc)
+    # Cc and Cr to cmc, which drives the sink gate of this half
+    net.capacitance(CM_OUT, CM_CMC, sizing.cmfb_capacitance)
     net.capacitance(CM_CMC, None, caps["gate"])
     net.transconductance(None, CM_LOW, CM_CMC, sink["gm"])
     return net
@@ -839,7 +906,7 @@ def predict(sizing, corner_name, vdd, tables_dir="build/gmid", kit=gmid.KIT, wit
     pcascode = points["pcascode"]
     miller = 1 + pair["gm"] / (pcascode["gm"] + pcascode["gmbs"])
     cp = caps["sum"] + miller * caps["gd"] + caps["top"]
-    load = sizing.cl + sizing.cc + caps["out"]
+    load = sizing.cl + sizing.cmfb_capacitance + caps["out"]
     beta = settling.feedback_factor(sizing.cs, cp, sizing.ci)
     ceq = settling.ceq_closed_loop(sizing.cs, cp, sizing.ci, load)
     tau = settling.time_constant(ceq, pair["gm"])
@@ -893,8 +960,10 @@ def predict(sizing, corner_name, vdd, tables_dir="build/gmid", kit=gmid.KIT, wit
     noise = math.sqrt(output_noise) / ratio
 
     sigmas = branch_sigmas(corner, sizing, solution, kit)
-    replica = solution.source_current * sizing.replica_fingers / sizing.groups["psource"].fingers
-    idd = 2 * solution.source_current + sum(bias.currents.values()) + replica
+    # The replica's source runs at the density of the main sources
+    replica = solution.source_current * sizing.replica["psource"].fingers / sizing.groups["psource"].fingers
+    bootstrap = BOOTSTRAP_SWITCHES * BOOTSTRAP_CURRENT
+    idd = 2 * solution.source_current + sum(bias.currents.values()) + replica + bootstrap
 
     figures = {
         "gain_db":          20 * math.log10(gain),
@@ -929,6 +998,8 @@ def predict(sizing, corner_name, vdd, tables_dir="build/gmid", kit=gmid.KIT, wit
         "sigma_tail_ua":    sigmas["tail"] * 1e6,
         "sigma_source_ua":  sigmas["source"] * 1e6,
         "sigma_branch_ua":  sigmas["branch"] * 1e6,
+        "replica_ua":       replica * 1e6,
+        "bootstrap_ua":     bootstrap * 1e6,
         "idd_ma":           idd * 1e3,
     }
     return {"figures": figures, "points": points, "solution": solution, "ugf_found": ugf is not None}
@@ -981,14 +1052,10 @@ def switch_group(name, fingers):
     return Group(name, switch.device, switch.w, switch.l, fingers)
 
 
-def sizing_deck(sizing, corner_name, vdd, kit=gmid.KIT, resistors=None):
-    """Deck of a sizing; resistors (ohm of s2 and s4) stand in for the switches."""
+def sizing_deck(sizing, corner_name, vdd, kit=gmid.KIT):
+    """ngspice deck of a sizing in the integrator, p2 held."""
     process, temp = gmid.corner(corner_name)
-    groups, bias = sizing.groups, sizing.bias
-    replica = Group("replica", groups["psource"].device, groups["psource"].w, groups["psource"].l,
-                    sizing.replica_fingers)
-    replica_sink = Group("replica_sink", groups["sink"].device, groups["sink"].w, groups["sink"].l,
-                         max(1, round(groups["sink"].fingers * sizing.replica_fingers / groups["psource"].fingers)))
+    groups, bias, replica = sizing.groups, sizing.bias, sizing.replica
     bias_lines = [
         device_line("ref",   "ibias", "ibias", "0",   "0",   bias["reference"]),
         device_line("pbs",   "vbp",   "ibias", "0",   "0",   bias["pbias_sink"]),
@@ -999,8 +1066,6 @@ def sizing_deck(sizing, corner_name, vdd, kit=gmid.KIT, resistors=None):
         device_line("nc",    "vbnc",  "vbnc",  "0",   "0",   bias["ncbias"]),
         device_line("tcs",   "vbnct", "vbp",   "vdd", "vdd", bias["tcbias_source"]),
         device_line("tc",    "vbnct", "vbnct", "0",   "0",   bias["tcbias"]),
-        device_line("rep",   "vrep",  "vbp",   "vdd", "vdd", replica),
-        device_line("reps",  "vrep",  "vrep",  "0",   "0",   replica_sink),
     ]
     core_lines = [
         device_line("tail",  "middle", "ibias", "0",      "0",   groups["tail"]),
@@ -1014,21 +1079,25 @@ def sizing_deck(sizing, corner_name, vdd, kit=gmid.KIT, resistors=None):
             device_line(f"m7{side}", f"out{side}", "vbnc",        f"low{side}", "0",  groups["ncascode"]),
             device_line(f"m9{side}", f"low{side}", "cmc",         "0",         "0",   groups["sink"]),
         ]
+
+    # Replica of one branch and its tail share, whose diode sets cmref. With
+    # these lines among the bias lines instead, the operating point of the
+    # hand sizing at ss_125c failed under ngspice's default gmin.
+    core_lines += [
+        device_line("rps",    "rfold",   "vbp",   "vdd",     "vdd", replica["psource"]),
+        device_line("rpc",    "cmref",   "vbpc",  "rfold",   "vdd", replica["pcascode"]),
+        device_line("rtailc", "rfold",   "vbnct", "rmiddle", "0",   replica["tail_cascode"]),
+        device_line("rtail",  "rmiddle", "ibias", "0",       "0",   replica["tail"]),
+        device_line("rnc",    "cmref",   "vbnc",  "rlow",    "0",   replica["ncascode"]),
+        device_line("rsink",  "rlow",    "cmref", "0",       "0",   replica["sink"]),
+    ]
     gate_on_top = sizing.vcmi + sizing.boost * vdd
     gate_on_bottom = sizing.vcm + sizing.boost * vdd
     switch_lines = [
         f"vg2    gs2  0  {gate_on_top:.4g}",
         f"vg4    gs4  0  {gate_on_bottom:.4g}",
     ]
-    if resistors is not None:
-        # Resistors of the table values stand in for S2 and S4, and the off
-        # switches are left out, for the held-phase transient at 125 C where
-        # the kit's switch devices at zero VDS upset the first time steps.
-        switch_lines = []
-        for side in ("p", "n"):
-            switch_lines += [f"rs2{side}   sum{side}  top{side}  {resistors['s2']:.6g}",
-                             f"rs4{side}   bot{side}  dac{side}  {resistors['s4']:.6g}"]
-    for side in ("p", "n") if resistors is None else ():
+    for side in ("p", "n"):
         switch_lines += [
             device_line(f"s1{side}", f"top{side}", "0",   "vcmi",       "0", switch_group("s1", sizing.switches["s1"])),
             device_line(f"s2{side}", f"sum{side}", "gs2", f"top{side}", "0", switch_group("s2", sizing.switches["s2"])),
@@ -1036,11 +1105,10 @@ def sizing_deck(sizing, corner_name, vdd, kit=gmid.KIT, resistors=None):
             device_line(f"s4{side}", f"bot{side}", "gs4", f"dac{side}", "0", switch_group("s4", sizing.switches["s4"])),
         ]
     return sizing_templates().get_template("loop.sp.j2").render(
-        title=f"hand-sized OTA in the integrator {corner_name} vdd={vdd:g}"
-              + ("" if resistors is None else ", switches as resistors"), library=gmid.library(kit),
+        title=f"hand-sized OTA in the integrator {corner_name} vdd={vdd:g}", library=gmid.library(kit),
         process=process, temp=f"{temp:g}", vdd=f"{vdd:g}", iref=f"{sizing.iref:g}", vcmi=f"{sizing.vcmi:g}",
         vcm=f"{sizing.vcm:g}", step_half=STEP / 2, cs=f"{sizing.cs:g}", ci=f"{sizing.ci:g}", cl=f"{sizing.cl:g}",
-        cc=f"{sizing.cc:g}", cmc_start=0.7, bias=bias_lines, core=core_lines, switches=switch_lines)
+        cc=f"{sizing.cmfb_capacitance:g}", cmc_start=0.7, bias=bias_lines, core=core_lines, switches=switch_lines)
 
 
 def sizing_templates():
@@ -1056,4 +1124,4 @@ def held_step_deck(sizing, corner_name, vdd, netlist, kit=gmid.KIT):
         process=process, temp=f"{temp:g}", netlist=Path(netlist).resolve(), vdd=f"{vdd:g}",
         iref=f"{sizing.iref:g}", vcmi=f"{sizing.vcmi:g}", vcm=f"{sizing.vcm:g}", step_half=STEP / 2,
         gate_top=f"{sizing.vcmi + sizing.boost * vdd:.4g}", gate_bottom=f"{sizing.vcm + sizing.boost * vdd:.4g}",
-        cl=f"{sizing.cl:g}", cc=f"{sizing.cc:g}")
+        cl=f"{sizing.cl:g}")

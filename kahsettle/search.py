@@ -81,8 +81,32 @@ PAIR_STEP = 4
 # Fixed parts of the sizing
 CONDITIONS = {"iref_ua": 10, "cs_pf": 0.5, "ci_pf": 0.5, "cl_pf": 0.5, "fs_mhz": 50, "vstep_v": 0.2}
 CMFB = {"cc_ff": 100, "cr_ff": 50}
-REPLICA_SHARE = 0.1
+REPLICA_SCALE = 4
 BOOST = 0.95
+
+# Cc is two units of 50.0 fF and Cr one, by the MIM model of [caps.calculation].
+# The CMFB gates take the shortest LVT lengths the models hold (0.15 um NMOS,
+# 0.35 um PMOS). With 1/0.5 um gates the held DAC step of the schematic at
+# ss 1.62 V 125 C took tau 1.092 ns, against 1.000 ns with ideal capacitors
+# in place of the CMFB, and 1.053 ns with these gates.
+CMFB_TEXT = '''cap_unit      = { device = "sky130_fd_pr__cap_mim_m3_1", unit_w_um = 4.85, unit_l_um = 4.85 }
+cc_units      = 2
+cr_units      = 1
+switch_n      = { device = "nfet_01v8_lvt", w_finger_um = 1, l_um = 0.15, fingers = 2 }
+switch_p      = { device = "pfet_01v8_lvt", w_finger_um = 1, l_um = 0.35, fingers = 2 }
+dummy_n       = { device = "nfet_01v8_lvt", w_finger_um = 1, l_um = 0.15, fingers = 1 }
+dummy_p       = { device = "pfet_01v8_lvt", w_finger_um = 1, l_um = 0.35, fingers = 1 }
+'''
+
+BOOTSTRAP_TEXT = '''[bootstrap]
+nmos = { device = "nfet_01v8", w_finger_um = 1, l_um = 0.15 }
+pmos = { device = "pfet_01v8", w_finger_um = 1, l_um = 0.15 }
+cap  = { device = "nfet_01v8", w_finger_um = 4, l_um = 2 }
+s1   = { cap = 13, mc = 2, mp = 3, my = 1, mb = 2, mi = 1, mxn = 1, mxp = 1, mg1 = 1, mg2 = 1, mg3 = 3 }
+s2   = { cap = 26, mc = 4, mp = 8, my = 1, mb = 6, mi = 3, mxn = 1, mxp = 1, mg1 = 2, mg2 = 1, mg3 = 4 }
+s3   = { cap = 22, mc = 4, mp = 8, my = 1, mb = 6, mi = 3, mxn = 1, mxp = 1, mg1 = 2, mg2 = 1, mg3 = 4 }
+s4   = { cap = 17, mc = 4, mp = 6, my = 1, mb = 4, mi = 2, mxn = 1, mxp = 1, mg1 = 2, mg2 = 1, mg3 = 3 }
+'''
 
 CAPS_TEXT = '''[caps]
 device         = "sky130_fd_pr__cap_mim_m3_1"
@@ -156,10 +180,12 @@ VARIABLES = {
 }
 
 # The hand sizing in these variables, tried first so that the search starts
-# from a point that meets every row
+# from a point that meets every row. Its pair runs at gm/ID 18.5, because at
+# 17.5 the crossover fell to 114 MHz at ss, 1.62 V, 125 C once Cr loaded the
+# outputs.
 START = {
     "reference_fingers": 2, "l_nmirror_um": 0.5, "l_pmirror_um": 0.5, "tail_ua": 240.0, "pbias_ua": 10.0,
-    "pbias_fingers": 4, "branch_ua": 80.0, "l_pair_um": 0.25, "gm_id_pair": 17.5,
+    "pbias_fingers": 4, "branch_ua": 80.0, "l_pair_um": 0.25, "gm_id_pair": 18.5,
     "l_tail_cascode_um": 0.5, "gm_id_tail_cascode": 15.75, "l_pcascode_um": 0.5, "gm_id_pcascode": 12.75,
     "l_ncascode_um": 0.5, "gm_id_ncascode": 14.75, "l_sink_um": 1.0, "gm_id_sink": 13.75,
     "pcbias_ua": 5.0, "pcbias_fingers": 1, "ncbias_ua": 17.0, "ncbias_fingers": 1, "tcbias_ua": 17.0,
@@ -197,6 +223,7 @@ def density(tables_dir, device_name, name, l, gm_id):
 
 
 def fingers(total, unit, step=1):
+    """Finger count nearest to a current, held to a multiple of step."""
     return max(step, step * round(total / unit / step))
 
 
@@ -220,15 +247,21 @@ def sizing_of(values, tables_dir):
         return group(name, device_name, l,
                      fingers(total, density(tables_dir, device_name, name, l, values[f"gm_id_{name}"]), step))
 
+    # Every group that the replica copies is a whole multiple of its replica
+    # count, so the replica runs at the same current density as the branch
+    # and its refresh level carries no ratio error.
+    step = {name: share * REPLICA_SCALE for name, share in ota.REPLICA_SHARES.items()}
     groups = {
         "pair":         by_density("pair", nfet, tail / 2, PAIR_STEP),
-        "tail":         group("tail", nfet, l_n, fingers(tail, n_unit)),
-        "tail_cascode": by_density("tail_cascode", nfet, tail),
-        "psource":      group("psource", pfet, l_p, fingers(tail / 2 + branch, p_unit)),
-        "pcascode":     by_density("pcascode", pfet, branch),
-        "ncascode":     by_density("ncascode", nfet, branch),
-        "sink":         by_density("sink", nfet, branch),
+        "tail":         group("tail", nfet, l_n, fingers(tail, n_unit, step["tail"])),
+        "tail_cascode": by_density("tail_cascode", nfet, tail, step["tail_cascode"]),
+        "psource":      group("psource", pfet, l_p, fingers(tail / 2 + branch, p_unit, step["psource"])),
+        "pcascode":     by_density("pcascode", pfet, branch, step["pcascode"]),
+        "ncascode":     by_density("ncascode", nfet, branch, step["ncascode"]),
+        "sink":         by_density("sink", nfet, branch, step["sink"]),
     }
+    replica = {name: replace(groups[name], name=f"replica.{name}", fingers=groups[name].fingers // step[name])
+               for name in ota.REPLICA_SHARES}
     bias = {
         "reference":     group("reference", nfet, l_n, values["reference_fingers"]),
         "pbias_sink":    group("pbias_sink", nfet, l_n, pbias_sink_fingers),
@@ -244,8 +277,7 @@ def sizing_of(values, tables_dir):
         groups=groups, bias=bias, vcm=values["vcm_v"], vcmi=values["vcmi_v"], iref=iref,
         cs=CONDITIONS["cs_pf"] * 1e-12, ci=CONDITIONS["ci_pf"] * 1e-12, cl=CONDITIONS["cl_pf"] * 1e-12,
         fs=CONDITIONS["fs_mhz"] * 1e6, vstep=CONDITIONS["vstep_v"], cc=CMFB["cc_ff"] * 1e-15,
-        cr=CMFB["cr_ff"] * 1e-15,
-        replica_fingers=max(1, round(REPLICA_SHARE * groups["psource"].fingers)),
+        cr=CMFB["cr_ff"] * 1e-15, replica_scale=REPLICA_SCALE, replica=replica,
         switches={name: values[f"{name}_fingers"] for name in ("s1", "s2", "s3", "s4")}, boost=BOOST)
 
 
@@ -502,8 +534,8 @@ def number(value):
     return f"{float(value):.6g}"
 
 
-def group_line(group, width=14):
-    return (f'{group.name:<{width}}= {{ device = "{group.device}", w_finger_um = {number(group.w)}, '
+def group_line(group, width=14, key=None):
+    return (f'{key or group.name:<{width}}= {{ device = "{group.device}", w_finger_um = {number(group.w)}, '
             f"l_um = {number(group.l)}, fingers = {group.fingers} }}")
 
 
@@ -543,11 +575,14 @@ def render(result, seed, trials, command):
                   f"l_um        = {number(group.l)}", f"fingers     = {group.fingers}", ""]
     lines += ["# " + "=" * 78, "# Bias network from the 10 uA reference", "# " + "=" * 78, "", "[bias]"]
     lines += [group_line(sizing.bias[name]) for name in ota.BIAS_GROUPS]
-    lines += ["", "# " + "=" * 78, "# CMFB and switches", "# " + "=" * 78, "", "[cmfb]",
-              f"cc_ff           = {number(CMFB['cc_ff'])}", f"cr_ff           = {number(CMFB['cr_ff'])}",
-              f"replica_fingers = {sizing.replica_fingers}", "", "[switches]", f"boost = {number(sizing.boost)}"]
+    lines += ["", "# " + "=" * 78, "# CMFB, its replica, switches and bootstraps", "# " + "=" * 78, "", "[cmfb]",
+              f"cc_ff         = {number(CMFB['cc_ff'])}", f"cr_ff         = {number(CMFB['cr_ff'])}",
+              f"replica_scale = {sizing.replica_scale}", CMFB_TEXT.rstrip(), "", "[replica]"]
+    lines += [group_line(sizing.replica[name], 13, name) for name in ota.REPLICA_SHARES]
+    lines += ["", "[switches]", f"boost = {number(sizing.boost)}"]
     lines += [f'{name}    = {{ device = "{switch.device}", w_finger_um = {number(switch.w)}, '
               f"l_um = {number(switch.l)}, fingers = {count} }}" for name, count in sizing.switches.items()]
+    lines += ["", BOOTSTRAP_TEXT.rstrip()]
     lines += ["", "# " + "=" * 78, "# Capacitor array", "# " + "=" * 78, "", CAPS_TEXT.rstrip()]
     lines += ["", "# " + "=" * 78, "# Search", "# " + "=" * 78, "", "[margins]"]
     lines += [f'{name:<13s} = {{ {sense} = {number(bound)} }}' for name, (sense, bound) in MARGINS.items()]

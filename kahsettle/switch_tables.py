@@ -13,8 +13,8 @@ from pathlib import Path
 import numpy
 from scipy.interpolate import PchipInterpolator
 
-from kahsettle import gmid
-from kahsettle.gmid import KIT, GmidError
+from .kit import (CORNERS, DIFFUSION_UM, KIT, GmidError, Sweep, check_model, corner, device, library,
+                  ngspice_version, read_archive, read_raw, run_deck, templates, vector)
 
 
 # ==============================================================================
@@ -31,11 +31,11 @@ class Switch:
 
     @property
     def model(self):
-        return gmid.device(self.device).model
+        return device(self.device).model
 
     @property
     def sign(self):
-        return gmid.device(self.device).sign
+        return device(self.device).sign
 
     @property
     def rows(self):
@@ -51,7 +51,7 @@ SWITCHES = {switch.name: switch for switch in (
 
 SUPPLIES         = (1.62, 1.8)
 BOOSTS           = (1.0, 0.95, 0.9)
-LEVEL            = gmid.Sweep(0.0, 1.8, 0.01)
+LEVEL            = Sweep(0.0, 1.8, 0.01)
 DROP             = 1e-3
 SUPPLY_TOLERANCE = 1e-3
 LEVEL_TOLERANCE  = 1e-9
@@ -102,7 +102,7 @@ METADATA = ("corner", "kit", "ngspice", "deck")
 # ==============================================================================
 
 def switch_deck(corner_name, kit=KIT, raw="table.raw"):
-    process, temp = gmid.corner(corner_name)
+    process, temp = corner(corner_name)
     supplies = [{"node": f"vdd{supply_tag(vdd)}", "vdd": f"{vdd:g}"} for vdd in SUPPLIES]
     units = []
     names = ["v(level)"]
@@ -120,13 +120,13 @@ def switch_deck(corner_name, kit=KIT, raw="table.raw"):
                 units.append({"name": name, "model": switch.model, "gate": gate, "body": body,
                               "supply": node, "boost": None if boost is None else f"{boost:g}",
                               "w": f"{switch.w:g}", "l": f"{switch.l:g}",
-                              "ad": f"{gmid.DIFFUSION_UM * switch.w:.4g}",
-                              "pd": f"{2 * (switch.w + gmid.DIFFUSION_UM):.4g}"})
+                              "ad": f"{DIFFUSION_UM * switch.w:.4g}",
+                              "pd": f"{2 * (switch.w + DIFFUSION_UM):.4g}"})
                 names += [f"i(vd{name})", f"i(vs{name})"]
-                names += [gmid.vector(name, switch.model, quantity) for quantity in OP_VECTORS]
+                names += [vector(name, switch.model, quantity) for quantity in OP_VECTORS]
     saves = [" ".join(names[index:index + 12]) for index in range(0, len(names), 12)]
-    return gmid.templates().get_template("switch.sp.j2").render(
-        title=f"switch table {corner_name}", library=gmid.library(kit), process=process, temp=f"{temp:g}",
+    return templates().get_template("switch.sp.j2").render(
+        title=f"switch table {corner_name}", library=library(kit), process=process, temp=f"{temp:g}",
         drop=f"{DROP:g}", supplies=supplies, units=units, saves=saves, level=LEVEL, raw=raw)
 
 
@@ -146,10 +146,10 @@ def column(raw, key, path):
 
 
 def build(corner_name, out_dir, kit=KIT, run_root=None):
-    process, temp = gmid.corner(corner_name)
-    gmid.library(kit)
+    process, temp = corner(corner_name)
+    library(kit)
     for switch in SWITCHES.values():
-        gmid.check_model(kit, switch.model)
+        check_model(kit, switch.model)
     name = f"switch_{corner_name}"
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
@@ -157,9 +157,9 @@ def build(corner_name, out_dir, kit=KIT, run_root=None):
     if run_dir.exists():
         shutil.rmtree(run_dir)
     text = switch_deck(corner_name, kit)
-    gmid.run_deck(text, run_dir, name)
+    run_deck(text, run_dir, name)
     raw_path = run_dir / "table.raw"
-    raw = gmid.read_raw(raw_path)
+    raw = read_raw(raw_path)
 
     sweep = column(raw, "v(level)", raw_path)
     if numpy.max(numpy.abs(sweep - LEVEL.values)) > 1e-6:
@@ -177,17 +177,17 @@ def build(corner_name, out_dir, kit=KIT, run_root=None):
                 source = column(raw, f"i(vs{unit})", raw_path)
                 grids["conductance"][row] = (drain + source)[:count] / (2 * DROP)
                 for quantity in OP_VECTORS:
-                    values = column(raw, gmid.vector(unit, switch.model, quantity), raw_path)
+                    values = column(raw, vector(unit, switch.model, quantity), raw_path)
                     grids[quantity][row] = numpy.abs(values[:count])
             for quantity in QUANTITIES:
                 arrays[array_name(quantity, switch.name, vdd)] = grids[quantity]
 
     metadata = {"corner": corner_name, "kit": kit, "process": process, "temp": f"{temp:g}",
-                "ngspice": gmid.ngspice_version(), "deck": text, "drop": f"{DROP:g}",
+                "ngspice": ngspice_version(), "deck": text, "drop": f"{DROP:g}",
                 "interpolation": INTERPOLATION,
                 "switches": ", ".join(f"{switch.name} {switch.device} {switch.w:g}/{switch.l:g}"
                                       for switch in SWITCHES.values()),
-                "diffusion": f"ad = as = {gmid.DIFFUSION_UM} um x w, pd = ps = 2 (w + {gmid.DIFFUSION_UM} um)"}
+                "diffusion": f"ad = as = {DIFFUSION_UM} um x w, pd = ps = 2 (w + {DIFFUSION_UM} um)"}
     path = out_dir / f"{name}.npz"
     with tempfile.NamedTemporaryFile(dir=out_dir, prefix=".stage-", suffix=".npz", delete=False) as stage:
         numpy.savez_compressed(stage, **arrays,
@@ -196,6 +196,14 @@ def build(corner_name, out_dir, kit=KIT, run_root=None):
     os.replace(stage.name, path)
     raw_path.unlink()
     return path
+
+
+def table_jobs(out_dir, kit=KIT, run_root=None):
+    """Builds of the switch tables at every corner, once every model is found in the kit."""
+    library(kit)
+    for switch in SWITCHES.values():
+        check_model(kit, switch.model)
+    return [lambda corner_name=corner_name: build(corner_name, out_dir, kit, run_root) for corner_name in CORNERS]
 
 
 # ==============================================================================
@@ -255,7 +263,7 @@ class SwitchTable:
     @classmethod
     def load(cls, path):
         path = Path(path)
-        contents = gmid.read_archive(path, "switch table")
+        contents = read_archive(path, "switch table")
 
         expected = shapes()
         missing = [key for key in [*expected, *(f"meta_{key}" for key in METADATA)] if key not in contents]
@@ -276,10 +284,10 @@ class SwitchTable:
                 raise GmidError(f"switch table {path} has a {key} grid other than kahsettle's, so rebuild it")
         metadata = {key[5:]: str(values) for key, values in contents.items() if key.startswith("meta_")}
 
-        if metadata["corner"] not in gmid.CORNERS:
+        if metadata["corner"] not in CORNERS:
             raise GmidError(f"switch table {path} names corner {metadata['corner']}, which kahsettle lacks")
         try:
-            gmid.library(metadata["kit"])
+            library(metadata["kit"])
         except GmidError as error:
             raise GmidError(f"switch table {path} was built for kit {metadata['kit']} ({error})") from None
         return cls(path, arrays, metadata)
@@ -328,6 +336,15 @@ class SwitchTable:
     def junction(self, switch, vdd, level):
         return {"drain": self.value("capbd", switch, vdd, level),
                 "source": self.value("capbs", switch, vdd, level)}
+
+
+def load_set(tables_dir, kit=KIT):
+    """Switch tables of every corner, each built for the kit."""
+    tables = [SwitchTable.load(Path(tables_dir) / f"switch_{corner_name}.npz") for corner_name in CORNERS]
+    for table in tables:
+        if table.kit != kit:
+            raise GmidError(f"{table.path} was built for kit {table.kit}, not {kit}")
+    return tables
 
 
 # ==============================================================================

@@ -19,9 +19,9 @@ DEVICES = {
     "sky130_fd_pr__cap_mim_m3_1":   ("mim", ("top", "bot")),
 }
 
-# LVT devices are allowed in the switches and the CMFB only
+# LVT devices are allowed in the switch and CMFB arrays only
 LVT_DEVICES = ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt")
-LVT_CELLS   = ("switches", "cmfb")
+LVT_CELLS   = ("swarray", "cmfbn", "cmfbp")
 
 HEADER_KEYS = ("cell", "style", "kit", "ports", "nets", "ring", "order", "centroid")
 RINGS = ("ptap", "ntap")

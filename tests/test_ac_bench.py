@@ -16,6 +16,7 @@ from conftest import CASES, ROOT
 
 DECK = ROOT / "benches" / "ac.sp"
 DESIGN = ROOT / "design" / "ota.toml"
+NETLIST = ROOT / "build" / "spice" / "integrator.spice"
 LOOP = CASES / "ac" / "loop.cir"
 
 # Deck parameter and the entry of design/ota.toml that it copies
@@ -24,9 +25,12 @@ SOURCES = {
     "vcmi_v":  ("conditions", "vcmi_v"),
     "iref_ua": ("conditions", "iref_ua"),
     "cl_pf":   ("conditions", "cl_pf"),
-    "cc_ff":   ("cmfb",       "cc_ff"),
 }
 FIGURES = ("gain_db", "ugf_mhz", "pm_deg")
+
+# DC level of each clock with p2 held
+HELD_P2 = {"p1": "0", "p1b": "{vdd}", "p1d": "0", "p1db": "{vdd}",
+           "p2": "{vdd}", "p2b": "0", "p2d": "{vdd}", "p2db": "0"}
 
 
 class BenchError(Exception):
@@ -87,14 +91,14 @@ def test_level_just_off_design_is_found(name, factor):
 
 
 def test_missing_level_is_found():
-    text = re.sub(r"(?m)^\.param cc_ff .*\n", "", DECK.read_text())
-    assert level_mismatches(text, design()) == ["the deck has no .param cc_ff"]
+    text = re.sub(r"(?m)^\.param cl_pf .*\n", "", DECK.read_text())
+    assert level_mismatches(text, design()) == ["the deck has no .param cl_pf"]
 
 
 def test_missing_design_entry_is_found():
     values = design()
-    del values["cmfb"]
-    assert level_mismatches(DECK.read_text(), values) == ["design/ota.toml has no [cmfb] cc_ff"]
+    del values["conditions"]["cl_pf"]
+    assert level_mismatches(DECK.read_text(), values) == ["design/ota.toml has no [conditions] cl_pf"]
 
 
 @pytest.mark.parametrize("line", [".param vcm_v = 0.75v", ".param vcm_v", ".param vcm_v = {vdd / 2}"])
@@ -102,6 +106,53 @@ def test_garbled_level_fails(line):
     text = re.sub(r"(?m)^\.param vcm_v .*$", line, DECK.read_text())
     with pytest.raises(BenchError):
         level_mismatches(text, design())
+
+
+# The runner writes the corner's vdd before the deck, and a later .param of
+# the same name would win
+def test_deck_leaves_vdd_to_runner():
+    assert "vdd" not in deck_levels(DECK.read_text())
+
+
+def test_vdd_in_deck_is_found():
+    text = DECK.read_text().replace(".param vcm_v", ".param vdd = 1.8\n.param vcm_v", 1)
+    assert "vdd" in deck_levels(text)
+
+
+# ==============================================================================
+# Circuit around the block
+# ==============================================================================
+
+def sources(text):
+    return {node: value for node, value in re.findall(r"(?m)^v\w+\s+(\w+)\s+0\s+(\S.*?)\s*$", text)}
+
+
+def test_instance_matches_schematic_ports():
+    if not NETLIST.is_file():
+        pytest.fail(f"{NETLIST} is missing; run make build first")
+    ports = re.search(r"(?m)^\.subckt integrator (.*)$", NETLIST.read_text())[1].split()
+    instance = re.search(r"(?ms)^xdut\s+(.*?)\s+integrator$", DECK.read_text())[1]
+    nodes = instance.replace("\n+", " ").split()
+    assert [("vss" if node == "0" else node) for node in nodes] == ports
+
+
+def test_clocks_held_in_p2():
+    found = sources(DECK.read_text())
+    assert {clock: found.get(clock) for clock in HELD_P2} == HELD_P2
+
+
+def test_gates_of_s2_and_s4_held_at_level_plus_boost():
+    text = DECK.read_text()
+    found = sources(text)
+    assert found["boost2"] == "{vcmi_v + boost_s2 * vdd}"
+    assert found["boost4"] == "{vcm_v + boost_s4 * vdd}"
+    assert re.search(r"(?m)^\.include \$ROOT/benches/boost\.inc$", text)
+    for gate in ("bs1p", "bs1n", "bs3p", "bs3n"):
+        assert gate not in found
+
+
+def test_no_bench_capacitor_on_cmc():
+    assert not re.search(r"(?m)^c\w*\s+.*\bcmc\b", DECK.read_text())
 
 
 # ==============================================================================

@@ -14,8 +14,12 @@ FLOORS = CASES / "floor"
 DESIGN = ROOT / "design"
 OTA_SIZING = DESIGN / "ota.toml"
 
-INTEGRATOR_PORTS = ("vdd vss vip vin vcmi vdacp vdacn sump sumn outp outn cmc ibias "
-                    "bs1p bs1n bs2p bs2n bs3p bs3n bs4p bs4n").split()
+INTEGRATOR_PORTS = ("vdd vss vip vin vcmi vcm vdacp vdacn sump sumn outp outn cmc ibias "
+                    "p1 p1b p1d p1db p2 p2b p2d p2db bs1p bs1n bs2p bs2n bs3p bs3n bs4p bs4n").split()
+CLOCKS = ("p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d", "p2db")
+
+# the A line of small.tiles, all four units of the letter
+A_LINE = "XA da ga tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4"
 
 
 def read(name):
@@ -107,7 +111,11 @@ def test_composite_holds_every_cell_below_it_once(tmp_path):
     assert "\nxinner ga gb da db tail vss pairs\n" in text
     assert "\nxextra ga gb db da tail vss small\n" in text
     assert "\nxright gb ga db da tail vss small\n" in text
-    assert " m=" not in text
+
+    # kit lines carry the units of their letter, own subcircuit lines nothing
+    assert [line for line in text.splitlines() if line.startswith("x") and "=" in line] == []
+    kit = [line for line in text.splitlines() if line.startswith("X")]
+    assert len(kit) == 3 and all(line.endswith(" m=4 mult=4") for line in kit)
 
     found = assemble.flatten(out, "top")
     unit = ("sky130_fd_pr__nfet_01v8", 1.5, 0.15)
@@ -133,11 +141,19 @@ def test_composite_check_catches_a_wrong_join(tmp_path):
      "unreadable subcircuit line"),
     ("xleft ", "vleft ", "unreadable line"),
     (".ends pairs\n", "", "subcircuit pairs has no .ends"),
-    ("XA_0_2 da ga tail vss sky130_fd_pr__nfet_01v8 w=1.5", "XA_0_2 da ga tail vss sky130_fd_pr__nfet_01v8 w=wide",
-     "unreadable device line"),
-    ("XA_0_2 da ga tail vss sky130_fd_pr__nfet_01v8", "XA_0_2 da ga tail vss sky130_fd_pr__nfet_01v8 m=2",
-     "device line carries m"),
+    (A_LINE, A_LINE.replace("w=1.5", "w=wide"), "unreadable device line"),
+    (A_LINE, A_LINE.replace(" mult=4", ""), "unreadable device line"),
+    (A_LINE, A_LINE.replace(" m=4", ""), "unreadable device line"),
+    (A_LINE, A_LINE.replace("mult=4", "mult=3"), "unreadable device line"),
+    (A_LINE, A_LINE.replace("m=4", "m=3"), "unreadable device line"),
+    (A_LINE, A_LINE.replace("m=4 mult=4", "m=3 mult=3"),
+     "7 of sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 on da ga tail vss, the floor plan and maps give 8"),
+    (A_LINE, A_LINE + " nf=2", "device line carries nf"),
     ("xleft ga gb da db tail vss small", "xleft ga gb da db tail small", "xleft gives 5 nets to small"),
+    ("xleft ga gb da db tail vss small", "xleft ga gb da db tail vss small m=2",
+     "instance xleft of small carries m, but an own subcircuit takes no parameter"),
+    ("xleft ga gb da db tail vss small", "xleft ga gb da db tail vss small foo=bar",
+     "instance xleft of small carries foo"),
 ])
 def test_garbled_composite_netlist_fails(tmp_path, old, new, message):
     floor = read("pairs.floor")
@@ -189,7 +205,7 @@ def test_spice_command_takes_a_floor(tmp_path):
 
 
 # ==============================================================================
-# The design's OTA and integrator against the sizing deck
+# The design's integrator against the sizing deck and its fixed topology
 # ==============================================================================
 
 @pytest.fixture(scope="module")
@@ -198,6 +214,11 @@ def integrator(tmp_path_factory):
     out = tmp_path_factory.mktemp("spice") / "integrator.spice"
     assemble.write(floor, out)
     return floor, out
+
+
+@pytest.fixture(scope="module")
+def sizing():
+    return tiles.read_sizing(OTA_SIZING)
 
 
 def deck_devices():
@@ -217,12 +238,14 @@ def deck_devices():
 # Deck nets at the integrator's level: the OTA's own nets sit inside xota, and
 # each switch takes the test-access gate and the plates of its half circuit.
 SWITCH = re.compile(r"^s([1-4])([pn])$")
-OTA_PORTS = ("vdd", "ibias", "sump", "sumn", "outp", "outn", "cmc")
+OTA_PORTS = ("vdd", "ibias", "sump", "sumn", "outp", "outn", "cmc", "cmref")
+REPLICA_NETS = {"rfold": "foldr", "rmiddle": "middler", "rlow": "lowr"}
 
 
 def ota_net(net):
     if net == "0":
         return "vss"
+    net = REPLICA_NETS.get(net, net)
     return net if net in OTA_PORTS else f"xota.{net}"
 
 
@@ -243,34 +266,145 @@ def mos(found):
     return Counter({key: count for key, count in found.items() if "_fd_pr__cap" not in key[0]})
 
 
+def dummy(key):
+    return len(set(key[3])) == 1
+
+
+def unordered(found):
+    """MOS keys with drain and source sorted, for switches that conduct either way."""
+    result = Counter()
+    for (model, w, l, nets), count in found.items():
+        if "_fd_pr__cap" not in model:
+            drain, gate, source, bulk = nets
+            nets = (*sorted((drain, source)), gate, bulk)
+        result[(model, w, l, nets)] += count
+    return result
+
+
+def placed(sizing, size, nets, count):
+    group = tiles.size_group(sizing, size)
+    device = group["device"] if group["device"].startswith(tiles.PREFIX) else tiles.PREFIX + group["device"]
+    if "cap_mim" in device:
+        return Counter({(device, group["unit_w_um"], group["unit_l_um"], nets): count})
+    return Counter({(device, group["w_finger_um"], group["l_um"], nets): count})
+
+
+# ==============================================================================
+# Bootstrap and CMFB topology
+# ==============================================================================
+# Written out here from the agreed topology rather than read from the maps, so
+# a wrong entry in the generator's tables fails. G is the boosted gate, L the
+# level, ph and phb the phase and its complement, T and B the top and bottom
+# of the boost capacitor, X the gate of mp and Y the discharge midpoint.
+
+BOOTSTRAP = {
+    "mc":  ("pmos", ("vdd", "G",   "T",   "T")),
+    "mp":  ("pmos", ("G",   "X",   "T",   "T")),
+    "my":  ("pmos", ("X",   "ph",  "vdd", "T")),
+    "mxp": ("pmos", ("X",   "phb", "B",   "T")),
+    "mb":  ("nmos", ("B",   "phb", "vss", "vss")),
+    "mi":  ("nmos", ("L",   "G",   "B",   "vss")),
+    "mxn": ("nmos", ("X",   "ph",  "B",   "vss")),
+    "mg1": ("nmos", ("G",   "X",   "Y",   "vss")),
+    "mg2": ("nmos", ("Y",   "phb", "vss", "vss")),
+    "mg3": ("nmos", ("Y",   "G",   "B",   "vss")),
+    "cap": ("cap",  ("B",   "T",   "B",   "vss")),
+}
+
+# phase and the levels of sides p and n for each switch (S1 and S2 from vcmi, DR22)
+BOOSTED = {
+    "1": ("p1",  "vcmi",  "vcmi"),
+    "2": ("p2",  "vcmi",  "vcmi"),
+    "3": ("p1d", "vip",   "vin"),
+    "4": ("p2d", "vdacp", "vdacn"),
+}
+
+
+def bootstrap(sizing, number, names):
+    result = Counter()
+    for name, (kind, nets) in BOOTSTRAP.items():
+        count = sizing["bootstrap"][f"s{number}"][name]
+        result += placed(sizing, f"bootstrap.{kind}", tuple(names.get(net, net) for net in nets), count)
+    return result
+
+
+def bootstraps(sizing, prefix):
+    """Every bootstrap circuit of the switches cell, its own nets under prefix."""
+    result = Counter()
+    for number, (phase, *levels) in BOOSTED.items():
+        for side, level in zip("pn", levels):
+            inside = f"{prefix}xboot{number}{side}."
+            names = {"G": f"bs{number}{side}", "L": level, "ph": phase, "phb": phase + "b",
+                     "T": inside + "top", "B": inside + "bottom", "X": inside + "x", "Y": inside + "y"}
+            result += bootstrap(sizing, number, names)
+    return result
+
+
+def cmfb(sizing, prefix):
+    """CMFB capacitors and transmission gates, the Cr plates under prefix."""
+    cmfb_sizes = sizing["cmfb"]
+    result = Counter()
+    for side in "pn":
+        output, plate_out, plate_cmc = f"out{side}", f"{prefix}cr{side}_out", f"{prefix}cr{side}_cmc"
+        result += placed(sizing, "cmfb.cap_unit", ("cmc", output), cmfb_sizes["cc_units"])
+        result += placed(sizing, "cmfb.cap_unit", (plate_cmc, plate_out), cmfb_sizes["cr_units"])
+        for first, second, phase in ((plate_out, "vcm", "p1"), (plate_cmc, "cmref", "p1"),
+                                     (output, plate_out, "p2"), ("cmc", plate_cmc, "p2")):
+            result += placed(sizing, "cmfb.switch_n", (first, phase, second, "vss"),
+                             cmfb_sizes["switch_n"]["fingers"])
+            result += placed(sizing, "cmfb.switch_p", (first, phase + "b", second, "vdd"),
+                             cmfb_sizes["switch_p"]["fingers"])
+        result += placed(sizing, "cmfb.dummy_n", ("cmc", "p2b", "cmc", "vss"), cmfb_sizes["dummy_n"]["fingers"])
+        result += placed(sizing, "cmfb.dummy_p", ("cmc", "p2", "cmc", "vdd"), cmfb_sizes["dummy_p"]["fingers"])
+    return unordered(result)
+
+
+# ==============================================================================
+# Integrator
+# ==============================================================================
+
 def test_integrator_ports_and_cells(integrator):
     floor, out = integrator
     assert floor.ports == INTEGRATOR_PORTS
-    assert subcircuit_names(out) == ["switches", "caps", "pbias", "pstack", "nbias", "pair", "nstack",
-                                     "tailstack", "ota", "integrator"]
+    assert subcircuit_names(out) == [
+        "swarray", "boot1n", "boot1p", "boot1", "boot2n", "boot2p", "boot2", "boot3n", "boot3p", "boot3",
+        "boot4n", "boot4p", "boot4", "switches", "caps", "pbias", "pstack", "nbias", "pair", "nstack",
+        "tailstack", "ota", "cmfbn", "cmfbcap", "cmfbp", "cmfb", "integrator"]
     assert assemble.read(DESIGN / "ota.floor", OTA_SIZING).ports == \
-        ["sump", "sumn", "outp", "outn", "cmc", "ibias", "vdd", "vss"]
-    assert [line for line in out.read_text().splitlines() if line.startswith("x") and " m=" in line] == []
+        "sump sumn outp outn cmc cmref ibias vdd vss".split()
+    assert assemble.read(DESIGN / "cmfb.floor", OTA_SIZING).ports == \
+        "outp outn cmc cmref vcm p1 p1b p2 p2b vdd vss".split()
+    assert assemble.read(DESIGN / "switches.floor", OTA_SIZING).ports == \
+        ("vip vin vcmi vdacp vdacn sump sumn csp_top csp_bot csn_top csn_bot p1 p1b p1d p1db p2 p2b p2d p2db "
+         "bs1p bs1n bs2p bs2n bs3p bs3n bs4p bs4n vdd vss").split()
+    assert [line for line in out.read_text().splitlines() if line.startswith("x") and "=" in line] == []
 
 
-def test_integrator_carries_the_devices_of_the_sizing_deck(integrator):
+# The deck holds the OTA with its replica and the switches S1 to S4, and these
+# are compared device by device. It has no bootstrap circuits and no CMFB
+# gates, so the devices on a clock or inside xboot or xcmfb are held to their
+# own topology instead.
+def test_integrator_carries_the_devices_of_the_sizing_deck(integrator, sizing):
     _, out = integrator
     expected = Counter()
     for name, device in deck_devices().items():
-        if name in ("rep", "reps"):
-            continue
         key, count = integrator_key(name, device)
         expected[key] += count
     found = mos(assemble.flatten(out, "integrator"))
-    dummies = Counter({key: count for key, count in found.items() if len(set(key[3])) == 1})
-    assert found - dummies == expected
+    dummies = Counter({key: count for key, count in found.items() if dummy(key)})
+    clocked = Counter({key: count for key, count in (found - dummies).items()
+                       if any(net in CLOCKS or net.startswith(("xswitches.xboot", "xcmfb.")) for net in key[3])})
+    assert found - dummies - clocked == expected
+    assert unordered(clocked) == unordered(bootstraps(sizing, "xswitches.")) + mos(cmfb(sizing, "xcmfb."))
 
-    # dummies tie every terminal to the rail of their polarity
+    # dummies tie every terminal to the rail of their polarity, in a
+    # bootstrap circuit the PMOS rail is the top of its capacitor
+    tops = {f"xswitches.xboot{number}{side}.top" for number in BOOSTED for side in "pn"}
     for model, _, _, nets in dummies:
-        assert nets[0] == ("vdd" if "pfet" in model else "vss")
+        assert nets[0] in ({"vdd"} | tops if "pfet" in model else {"vss"}), nets
 
 
-def test_switches_cell_carries_the_deck_switches(integrator):
+def test_switches_cell_carries_the_deck_switches(integrator, sizing):
     _, out = integrator
     expected = Counter()
     for name, device in deck_devices().items():
@@ -278,16 +412,52 @@ def test_switches_cell_carries_the_deck_switches(integrator):
             key, count = integrator_key(name, device)
             expected[key] += count
     assert len(expected) == 8
-    found = mos(assemble.flatten(out, "switches"))
-    assert Counter({key: count for key, count in found.items() if len(set(key[3])) > 1}) == expected
+    found = Counter({key: count for key, count in mos(assemble.flatten(out, "switches")).items() if not dummy(key)})
+    inside = Counter({key: count for key, count in found.items() if any("." in net for net in key[3])})
+    assert found - inside == expected
+    assert inside == bootstraps(sizing, "")
 
 
-def test_integrator_capacitors_follow_the_deck(integrator):
+@pytest.mark.parametrize("number", sorted(BOOSTED))
+def test_bootstrap_cells_hold_the_fixed_topology(integrator, sizing, number):
+    _, out = integrator
+    names = {"G": "gate", "L": "level", "ph": "clk", "phb": "clkb", "T": "top", "B": "bottom", "X": "x", "Y": "y"}
+    found = assemble.flatten(out, f"boot{number}")
+    dummies = Counter({key: count for key, count in found.items() if dummy(key)})
+    assert found - dummies == bootstrap(sizing, number, names)
+    assert {(model.split("__")[1][0], nets[0]) for model, _, _, nets in dummies} <= {("n", "vss"), ("p", "top")}
+
+
+def test_cmfb_cell_joins_cc_and_cr(integrator, sizing):
+    _, out = integrator
+    found = assemble.flatten(out, "cmfb")
+    dummies = Counter({key: count for key, count in found.items() if dummy(key)})
+    assert unordered(found - dummies) == cmfb(sizing, "")
+
+    # Cc from each output to cmc, each Cr between its two plates
+    caps = Counter({key[3]: count for key, count in found.items() if "cap_mim" in key[0] and not dummy(key)})
+    units = sizing["cmfb"]
+    assert caps == {("cmc", "outp"): units["cc_units"], ("cmc", "outn"): units["cc_units"],
+                    ("crp_cmc", "crp_out"): units["cr_units"], ("crn_cmc", "crn_out"): units["cr_units"]}
+
+
+def test_integrator_capacitors_follow_the_deck(integrator, sizing):
     _, out = integrator
     caps = Counter()
     for (model, w, l, nets), count in assemble.flatten(out, "integrator").items():
         if "cap_mim" in model and len(set(nets)) > 1:
             caps[nets] += count
-    units = tiles.size_group(tiles.read_sizing(OTA_SIZING), "caps")["units"]
+    units, cmfb_sizes = sizing["caps"]["units"], sizing["cmfb"]
     assert caps == {("csp_top", "csp_bot"): units, ("csn_top", "csn_bot"): units,
-                    ("sump", "outp"): units, ("sumn", "outn"): units}
+                    ("sump", "outp"): units, ("sumn", "outn"): units,
+                    ("cmc", "outp"): cmfb_sizes["cc_units"], ("cmc", "outn"): cmfb_sizes["cc_units"],
+                    ("xcmfb.crp_cmc", "xcmfb.crp_out"): cmfb_sizes["cr_units"],
+                    ("xcmfb.crn_cmc", "xcmfb.crn_out"): cmfb_sizes["cr_units"]}
+
+    # in p2 each output sees Cc and Cr to cmc, which the deck holds as one capacitor
+    unit = cmfb_sizes["cap_unit"]
+    each = ota.MIM_DENSITY * (unit["unit_w_um"] + ota.MIM_FRINGE) * (unit["unit_l_um"] + ota.MIM_FRINGE)
+    deck = ota.read(OTA_SIZING).cmfb_capacitance * 1e15
+    for side in "pn":
+        drawn = each * (caps[("cmc", f"out{side}")] + caps[(f"xcmfb.cr{side}_cmc", f"xcmfb.cr{side}_out")])
+        assert drawn == pytest.approx(deck, rel=ota.UNIT_TOLERANCE)

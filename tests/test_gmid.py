@@ -13,7 +13,7 @@ import numpy
 import pytest
 
 from conftest import ROOT, TABLES, kahsettle
-from kahsettle import gmid
+from kahsettle import gmid, switch_tables
 from kahsettle.__main__ import main
 
 WIDTHS = dict(gmid.TABLE_SET)
@@ -461,6 +461,29 @@ def test_plot_from_built_tables(no_ngspice, tmp_path, capsys):
         if name != "switch_resistance.png":
             assert b"tIME" not in data and b"Software" not in data
     assert out.count("figure ") == len(expected)
+    assert not no_ngspice.exists()
+
+
+# The command builds both sets, each build replaced by a stub that records it
+def test_command_builds_device_tables_then_switch_tables(no_ngspice, tmp_path, monkeypatch, capsys):
+    calls = []
+
+    def device_build(name, corner_name, w, out_dir, kit, run_root):
+        calls.append((name, corner_name))
+        return tmp_path / f"{name}_{corner_name}.npz"
+
+    def switch_build(corner_name, out_dir, kit, run_root=None):
+        calls.append(("switch", corner_name))
+        return tmp_path / f"switch_{corner_name}.npz"
+
+    monkeypatch.setattr(gmid, "build", device_build)
+    monkeypatch.setattr(switch_tables, "build", switch_build)
+    monkeypatch.setattr(gmid, "ngspice_version", lambda program="ngspice": "ngspice-45")
+    code, out, err = run(["gmid", "--out", tmp_path, "--jobs", "1"], capsys)
+    assert code == 0, err
+    assert calls == ([(name, corner_name) for name, _ in gmid.TABLE_SET for corner_name in gmid.CORNERS]
+                     + [("switch", corner_name) for corner_name in gmid.CORNERS])
+    assert out.count("table ") == len(calls)
     assert not no_ngspice.exists()
 
 

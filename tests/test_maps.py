@@ -46,11 +46,24 @@ def fingers(sizing, size):
     return tiles.size_group(tiles.read_sizing(sizing), size)["fingers"]
 
 
+# finger counts as the sizing states them, from the size group or the count key
+def stated(sizing, cell):
+    array = next(array for array in maps.ARRAYS if array.cell == cell)
+    table = tiles.read_sizing(sizing)
+    result = {}
+    for letter, (group, nets) in zip("ABCDEFGHIJKLMNOP", ((group, nets) for group in array.groups
+                                                          for nets in group.sides)):
+        key = group.count or f"{group.size}.fingers"
+        result[letter] = maps.finger_count(table, key)
+    return result
+
+
 def check_array(tilemap, sizing):
     counts = tilemap.counts()
+    wanted = stated(sizing, tilemap.cell)
     for letter, unit in tilemap.legend.items():
         if not unit.dummy:
-            assert counts[letter] == fingers(sizing, unit.size), (tilemap.cell, letter)
+            assert counts[letter] == wanted[letter], (tilemap.cell, letter)
     offsets = tiles.check_centroid(tilemap)
     assert set(offsets) == set(tilemap.held)
     assert all(offset == (0, 0) for offset in offsets.values())
@@ -80,10 +93,10 @@ def test_design_maps_count_and_centre(tmp_path):
 
     # The two sides of every matched group sit on the centroid. A group of
     # one finger per side cannot, so its two sides mirror each other instead.
-    for name, letters in [("pair", "AB"), ("pstack", "ABCD"), ("nstack", "ABCD"), ("switches", "ABCDEFGH"),
+    for name, letters in [("pair", "AB"), ("pstack", "ABCD"), ("nstack", "ABCD"), ("swarray", "ABCDEFGH"),
                           ("tailstack", "AB")]:
         tilemap = arrays[name]
-        single = {letter for letter in letters if fingers(OTA_SIZING, tilemap.legend[letter].size) == 1}
+        single = {letter for letter in letters if stated(OTA_SIZING, name)[letter] == 1}
         assert set(letters) - single <= set(tilemap.held), name
         places = {letter: (row, column) for row, column, unit in tilemap.units() for letter in [unit.letter]}
         height, width = len(tilemap.rows), len(tilemap.rows[0])
@@ -95,13 +108,13 @@ def test_design_maps_count_and_centre(tmp_path):
 def test_arrays_hold_the_ota_groups(tmp_path):
     arrays = generated(OTA_SIZING, tmp_path)
     sizes = {name: sorted({unit.size for unit in tilemap.legend.values()}) for name, tilemap in arrays.items()}
-    assert sizes["tailstack"] == ["tail", "tail_cascode"]
-    assert sizes["pstack"] == ["pcascode", "psource"]
-    assert sizes["nstack"] == ["ncascode", "sink"]
+    assert sizes["tailstack"] == ["replica.tail", "replica.tail_cascode", "tail", "tail_cascode"]
+    assert sizes["pstack"] == ["pcascode", "psource", "replica.pcascode", "replica.psource"]
+    assert sizes["nstack"] == ["ncascode", "replica.ncascode", "replica.sink", "sink"]
     assert sizes["nbias"] == ["bias.ncbias", "bias.pbias_sink", "bias.pcbias_sink", "bias.reference",
                               "bias.tcbias"]
     assert sizes["pbias"] == ["bias.ncbias_source", "bias.pbias", "bias.pcbias", "bias.tcbias_source"]
-    assert sizes["switches"] == [f"switches.s{index}" for index in range(1, 5)]
+    assert sizes["swarray"] == [f"switches.s{index}" for index in range(1, 5)]
     assert arrays["pstack"].rings == [("ntap", "vdd")] and arrays["pbias"].rings == [("ntap", "vdd")]
     assert arrays["pair"].rings == [("ptap", "vss"), ("ntap", "vdd")]
     assert arrays["pair"].order == ["gp", "vss", "gn", "dp", "tail", "dn", "vdd"]
@@ -140,17 +153,18 @@ def test_odd_bias_and_switch_fingers(tmp_path):
 
     # Odd counts of one size share the centre row, so the odd letters of a
     # second size are exempt, here the sinks beside the odd cascodes and the
-    # long diodes of nbias.
-    assert arrays["switches"].held == list("ABCDEFGH")
-    assert arrays["pstack"].held == list("ABCD")
-    assert arrays["nstack"].held == ["A", "B"]
+    # long diodes of nbias. The replica units (E and F) of pstack and nstack
+    # share the bands of the devices they copy.
+    assert arrays["swarray"].held == list("ABCDEFGH")
+    assert arrays["pstack"].held == list("ABCDEF")
+    assert arrays["nstack"].held == ["A", "B", "E", "F"]
     assert arrays["nbias"].held == ["A", "B", "C"]
     assert arrays["pbias"].held == ["A", "C", "D"]
 
 
 def test_single_finger_switch_is_exempt(tmp_path):
     sizing = resized(tmp_path, {"switches.s1": 1})
-    tilemap = generated(sizing, tmp_path)["switches"]
+    tilemap = generated(sizing, tmp_path)["swarray"]
     check_array(tilemap, sizing)
     assert tilemap.held == list("CDEFGH")
     assert "centroid C D E F G H" in tilemap.path.read_text()
@@ -181,7 +195,7 @@ def test_random_sizings_read_and_centre(tmp_path):
     ('[psource]\ndevice      = "pfet_01v8"', '[psource]\ndevice      = "nfet_01v8"',
      "\\[psource\\] in design/ota.toml states nfet_01v8, but the pstack array holds PMOS devices"),
     ('s4    = { device = "nfet_01v8"', 's4    = { device = "nfet_01v8_lvt"',
-     "the switches array would hold more than one device type"),
+     "the swarray array would hold more than one device type"),
     ('s2    = { device = "nfet_01v8", ', 's2    = { ', "\\[switches.s2\\] in design/ota.toml gives no device"),
     ("[ncascode]", "[ncascodes]", "size group \\[ncascode\\] of the nstack array is not in design/ota.toml"),
     ("fingers     = 48", "fingers     = 4.5", "fingers must be a whole number of at least 1, got 4.5"),
@@ -205,8 +219,79 @@ def test_lvt_switches_are_accepted(tmp_path):
                             f'{name}    = {{ device = "nfet_01v8_lvt", w_finger_um = 4.0, l_um = 0.35')
     sizing = tmp_path / "ota.toml"
     sizing.write_text(text)
-    tilemap = generated(sizing, tmp_path)["switches"]
+    tilemap = generated(sizing, tmp_path)["swarray"]
     assert [unit.leaf for unit in tilemap.leaves()] == ["nfet_01v8_lvt_w4p00_l0p35"]
+
+
+# ==============================================================================
+# CMFB gates, replica and bootstraps
+# ==============================================================================
+
+def test_cmfb_gates_are_lvt_transmission_gates(tmp_path):
+    arrays = generated(OTA_SIZING, tmp_path)
+    nmos, pmos = arrays["cmfbn"], arrays["cmfbp"]
+    assert {unit.device for unit in nmos.legend.values()} == {"sky130_fd_pr__nfet_01v8_lvt"}
+    assert {unit.device for unit in pmos.legend.values()} == {"sky130_fd_pr__pfet_01v8_lvt"}
+
+    # each NMOS half has its PMOS half on the same nets with the complement gate
+    complement = {"p1": "p1b", "p2": "p2b", "p2b": "p2"}
+    for letter, unit in nmos.legend.items():
+        if unit.dummy:
+            continue
+        partner = pmos.legend[letter]
+        assert (unit.nets["d"], unit.nets["s"]) == (partner.nets["d"], partner.nets["s"])
+        assert partner.nets["g"] == complement[unit.nets["g"]]
+        assert (unit.nets["b"], partner.nets["b"]) == ("vss", "vdd")
+
+    # the cmc dummies are half the size of the cmc-side gates and close as they open
+    counts = nmos.counts()
+    cmc_side = [letter for letter, unit in nmos.legend.items() if unit.nets["d"] == "cmc" and unit.nets["s"] != "cmc"]
+    dummies = [letter for letter, unit in nmos.legend.items() if unit.nets["d"] == unit.nets["s"] == "cmc"]
+    assert len(cmc_side) == len(dummies) == 2
+    assert all(2 * counts[dummy] == counts[gate] for dummy, gate in zip(dummies, cmc_side))
+    assert {nmos.legend[letter].nets["g"] for letter in dummies} == {"p2b"}
+
+
+def test_replica_units_sit_in_the_arrays_they_copy(tmp_path):
+    arrays = generated(OTA_SIZING, tmp_path)
+    sizing = tiles.read_sizing(OTA_SIZING)
+    scale = sizing["cmfb"]["replica_scale"]
+    for cell, name, divisor in [("tailstack", "tail", 2 * scale), ("tailstack", "tail_cascode", 2 * scale),
+                                ("pstack", "psource", scale), ("pstack", "pcascode", scale),
+                                ("nstack", "ncascode", scale), ("nstack", "sink", scale)]:
+        tilemap = arrays[cell]
+        counts = tilemap.counts()
+        letter = next(letter for letter, unit in tilemap.legend.items() if unit.size == f"replica.{name}")
+        assert counts[letter] * divisor == sizing[name]["fingers"], name
+    sink = next(unit for unit in arrays["nstack"].legend.values() if unit.size == "replica.sink")
+    assert sink.nets["g"] == "cmref" and sink.nets["d"] == "lowr"
+
+
+def test_bootstrap_maps_take_their_counts(tmp_path):
+    arrays = generated(OTA_SIZING, tmp_path)
+    sizing = tiles.read_sizing(OTA_SIZING)
+    for number in "1234":
+        counts = {**arrays[f"boot{number}n"].counts(), **{}}
+        nmos = arrays[f"boot{number}n"]
+        capacitor = next(letter for letter, unit in nmos.legend.items() if unit.size == "bootstrap.cap")
+        assert counts[capacitor] == sizing["bootstrap"][f"s{number}"]["cap"]
+        pmos = arrays[f"boot{number}p"]
+        assert pmos.rings == [("ntap", "top")]
+        assert all(unit.nets["b"] == "top" for unit in pmos.legend.values())
+
+    # the gate discharge device is driven from x, never from vdd
+    discharge = [unit for unit in arrays["boot2n"].legend.values() if unit.nets["d"] == "gate"]
+    assert [unit.nets["g"] for unit in discharge] == ["x"]
+
+
+def test_missing_bootstrap_count_fails(tmp_path):
+    text = OTA_SIZING.read_text()
+    line = next(line for line in text.splitlines() if line.startswith("s2   = { cap"))
+    assert ", mi = " in line
+    sizing = tmp_path / "ota.toml"
+    sizing.write_text(text.replace(line, re.sub(r", mi = \d+", "", line), 1))
+    with pytest.raises(tiles.TileError, match="bootstrap.s2.mi in design/ota.toml: fingers must be a whole number"):
+        maps.write(sizing, tmp_path / "design")
 
 
 def test_maps_command_writes_and_keeps_maps_on_failure(tmp_path):

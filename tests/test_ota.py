@@ -36,10 +36,6 @@ VOD_LIMIT_MV         = 1.0
 DISTURBANCE_LIMIT_MV = 1.0
 HEADROOM_WINDOW      = 0.005
 
-HOT_STEP_MISS = ("kahsettle:miss:sizing-step-125c the held-phase transient of benches/sizing/loop.sp.j2 is "
-                 "disturbed at its first time steps at ss_125c (switches at zero VDS with the servo "
-                 "inductors), so its tau is no second source for the model")
-
 
 # ==============================================================================
 # Tables, model and ngspice
@@ -57,21 +53,16 @@ def spice(tables, tmp_path_factory):
         pytest.fail("ngspice is not installed")
     runs = {}
 
-    def run(corner_name, resistors=False):
-        key = (corner_name, resistors)
-        if key not in runs:
+    def run(corner_name):
+        if corner_name not in runs:
             run_dir = tmp_path_factory.mktemp(f"sizing_{corner_name}")
-            stand_in = None
-            if resistors:
-                figures = predicted(DESIGN, corner_name, SIMULATED[corner_name])["figures"]
-                stand_in = {"s2": figures["r_s2_ohm"], "s4": figures["r_s4_ohm"]}
-            deck = ota.sizing_deck(ota.read(DESIGN), corner_name, SIMULATED[corner_name], resistors=stand_in)
+            deck = ota.sizing_deck(ota.read(DESIGN), corner_name, SIMULATED[corner_name])
             (run_dir / "loop.sp").write_text(deck)
             result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=run_dir, capture_output=True, text=True,
                                     stdin=subprocess.DEVNULL, env={**os.environ, "OMP_NUM_THREADS": "1"})
             (run_dir / "loop.log").write_text(result.stdout + result.stderr)
-            runs[key] = (result.returncode, result.stdout + result.stderr, run_dir / "loop.log")
-        return runs[key]
+            runs[corner_name] = (result.returncode, result.stdout + result.stderr, run_dir / "loop.log")
+        return runs[corner_name]
 
     return run
 
@@ -123,14 +114,14 @@ def test_loop_matches_ngspice(spice, corner_name):
         f"ugf: model {model['ugf_mhz']:.4g} MHz, ngspice {measured['ugf_mhz']:.4g} MHz"
     assert abs(model["gain_db"] - measured["gain_db"]) < GAIN_TOLERANCE_DB, \
         f"gain: model {model['gain_db']:.4g} dB, ngspice {measured['gain_db']:.4g} dB"
-    assert abs(relative(model["idd_ma"], measured["idd_ma"])) < IDD_TOLERANCE, \
-        f"idd: model {model['idd_ma']:.4g} mA, ngspice {measured['idd_ma']:.4g} mA"
+
+    # The deck holds no bootstrap circuits, so their recharge current is left out
+    idd = model["idd_ma"] - 1e-3 * model["bootstrap_ua"]
+    assert abs(relative(idd, measured["idd_ma"])) < IDD_TOLERANCE, \
+        f"idd without the bootstraps: model {idd:.4g} mA, ngspice {measured['idd_ma']:.4g} mA"
 
 
-@pytest.mark.parametrize("corner_name", [
-    "tt_27c",
-    pytest.param("ss_125c", marks=pytest.mark.xfail(strict=False, reason=HOT_STEP_MISS)),
-])
+@pytest.mark.parametrize("corner_name", SIMULATED)
 def test_time_constant_matches_ngspice(spice, corner_name):
     measured = spice_figures(spice(corner_name))
     model = predicted(DESIGN, corner_name, SIMULATED[corner_name])["figures"]
@@ -146,28 +137,14 @@ def test_time_constant_matches_ngspice(spice, corner_name):
         f"tau: model {model['tau_ns']:.4g} ns, ngspice {measured['tau_ns']:.4g} ns"
 
 
-# Stand-in for the case above: S2 and S4 as resistors of the table values and
-# the off switches left out, which the transient at 125 C runs cleanly.
-def test_time_constant_with_resistor_switches(spice):
-    measured = spice_figures(spice("ss_125c", resistors=True))
-    model = predicted(DESIGN, "ss_125c", SIMULATED["ss_125c"])["figures"]
-    show("ss_125c", model, measured)
-
-    assert measured["disturbance_mv"] < DISTURBANCE_LIMIT_MV, \
-        f"the step run without a step moved Vod by {measured['disturbance_mv']:.3g} mV"
-    assert abs(relative(model["tau_ns"], measured["tau_ns"])) < RATE_TOLERANCE, \
-        f"tau: model {model['tau_ns']:.4g} ns, ngspice {measured['tau_ns']:.4g} ns"
-
-
 # The step response of the model's half circuit is measured as the deck
 # measures its transient, so it must agree far closer than Ceq/gm does.
 STEP_TOLERANCE = 0.10
 
 
-@pytest.mark.parametrize("corner_name, resistors", [("tt_27c", False), ("ss_125c", True)],
-                         ids=["tt_27c", "ss_125c-resistors"])
-def test_step_time_constant_matches_ngspice(spice, corner_name, resistors):
-    measured = spice_figures(spice(corner_name, resistors=resistors))
+@pytest.mark.parametrize("corner_name", SIMULATED)
+def test_step_time_constant_matches_ngspice(spice, corner_name):
+    measured = spice_figures(spice(corner_name))
     model = predicted(DESIGN, corner_name, SIMULATED[corner_name])["figures"]
     print(f"{corner_name:8s} tau_step_ns model {model['tau_step_ns']:9.4f}  ngspice {measured['tau_ns']:9.4f}")
     assert measured["disturbance_mv"] < DISTURBANCE_LIMIT_MV
@@ -502,8 +479,14 @@ def test_supply_current_by_hand(tables, corner):
     assert source == pytest.approx(result["figures"]["source_ua"] * 1e-6, rel=1e-5)
 
     bias = sum(points[name]["id"] for name in ("reference", "pbias", "pcbias", "ncbias", "tcbias"))
-    replica = source * sizing.replica_fingers / sizing.groups["psource"].fingers
-    assert result["figures"]["idd_ma"] == pytest.approx(1e3 * (2 * source + bias + replica), rel=1e-5)
+
+    # The hand replica's source is exactly a quarter of one main source
+    replica = source / 4
+    bootstrap = 8 * 4e-6
+    assert sizing.replica["psource"].fingers * 4 == sizing.groups["psource"].fingers
+    assert result["figures"]["replica_ua"] == pytest.approx(1e6 * replica, rel=1e-5)
+    assert result["figures"]["bootstrap_ua"] == pytest.approx(1e6 * bootstrap, rel=1e-12)
+    assert result["figures"]["idd_ma"] == pytest.approx(1e3 * (2 * source + bias + replica + bootstrap), rel=1e-5)
 
 
 # ==============================================================================
@@ -890,3 +873,102 @@ def test_operating_point_outside_the_table_refused(tables):
         ota.predict(sizing, "tt_27c", 1.8, TABLES)
     result = ota.predict(dataclasses.replace(ota.read(DESIGN), vcmi=1.30), "tt_27c", 1.8, TABLES)
     assert result["points"]["pair"].vsb < 0.8
+
+
+# ==============================================================================
+# CMFB capacitors and replica
+# ==============================================================================
+
+# In p2 Cr sits from each output to cmc beside Cc, so the model sees Cc + Cr
+# there and cannot tell the two apart.
+def test_output_load_counts_cc_and_cr(tables):
+    sizing, result = ota.read(DESIGN), predicted(DESIGN, "ss_125c", 1.62)
+    caps = ota.capacitances(result["solution"], sizing, switches_at("ss_125c", 1.62))
+    assert (sizing.cc, sizing.cr) == (pytest.approx(100e-15), pytest.approx(50e-15))
+    assert result["figures"]["cload_ff"] == pytest.approx(1e15 * (sizing.cl + 150e-15 + caps["out"]), rel=1e-9)
+
+    merged = ota.predict(dataclasses.replace(sizing, cc=150e-15, cr=0.0), "ss_125c", 1.62, TABLES)["figures"]
+    for name, value in result["figures"].items():
+        assert merged[name] == pytest.approx(value, rel=1e-9, abs=1e-12), name
+
+
+# At 100 kHz the CM loop gain follows the divider of Cc + Cr against the sink
+# gates at cmc, so adding Cr lifts it by that divider's ratio.
+@pytest.mark.parametrize("corner", [("tt_27c", 1.8), ("ss_125c", 1.62)], ids=corner_id)
+def test_cm_loop_moves_with_the_divider_of_cc_and_cr(tables, corner):
+    sizing, result = ota.read(DESIGN), predicted(DESIGN, *corner)
+    without = ota.predict(dataclasses.replace(sizing, cr=0.0), *corner, TABLES)["figures"]
+    gate = ota.capacitances(result["solution"], sizing, switches_at(*corner))["gate"]
+    ratio = (150e-15 / (150e-15 + gate)) / (100e-15 / (100e-15 + gate))
+    lift = result["figures"]["cm_loop_db"] - without["cm_loop_db"]
+    print(f"{corner[0]} cm_loop {without['cm_loop_db']:.2f} dB with Cc, {result['figures']['cm_loop_db']:.2f} dB "
+          f"with Cc + Cr, divider {20 * math.log10(ratio):.2f} dB")
+    assert lift == pytest.approx(20 * math.log10(ratio), abs=0.1)
+    assert without["ugf_mhz"] > result["figures"]["ugf_mhz"]
+
+
+def test_replica_misfits_name_each_count_off_its_multiple():
+    design = ota.read(ROOT / "design" / "ota.toml")
+    assert ota.replica_misfits(design) == []
+    assert ota.replica_misfits(ota.read(DESIGN)) == ["pcascode", "sink"]
+    for name in ("tail", "sink"):
+        for where in ("groups", "replica"):
+            table = dict(getattr(design, where))
+            table[name] = dataclasses.replace(table[name], fingers=table[name].fingers + 1)
+            assert ota.replica_misfits(dataclasses.replace(design, **{where: table})) == [name], (name, where)
+
+
+REPLICA_LINES = {
+    "rps":    ("rfold",   "vbp",   "vdd",     "psource"),
+    "rpc":    ("cmref",   "vbpc",  "rfold",   "pcascode"),
+    "rtailc": ("rfold",   "vbnct", "rmiddle", "tail_cascode"),
+    "rtail":  ("rmiddle", "ibias", "0",       "tail"),
+    "rnc":    ("cmref",   "vbnc",  "rlow",    "ncascode"),
+    "rsink":  ("rlow",    "cmref", "0",       "sink"),
+}
+
+
+def test_sizing_deck_holds_the_whole_branch_replica():
+    sizing = ota.read(DESIGN)
+    text = ota.sizing_deck(sizing, "tt_27c", 1.8)
+    found = {name: (drain, gate, source, float(length), int(count)) for name, drain, gate, source, length, count
+             in re.findall(r"^x(\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+\S+\s+w=\S+\s+l=(\S+)\s.*\sm=(\d+)\s",
+                           text, re.M)}
+    for name, (drain, gate, source, group) in REPLICA_LINES.items():
+        replica = sizing.replica[group]
+        assert found.get(name) == (drain, gate, source, replica.l, replica.fingers), name
+    assert not {"rep", "reps"} & set(found)
+
+    # Cr stands beside Cc in the held phase
+    capacitors = dict(re.findall(r"^cc([pn])\s+out[pn]\s+cmc\s+(\S+)", text, re.M))
+    assert {side: float(value) for side, value in capacitors.items()} == {"p": pytest.approx(150e-15),
+                                                                         "n": pytest.approx(150e-15)}
+
+
+@pytest.mark.parametrize("change, words", [
+    (("cmfb", "cc_units", "3"), "cmfb.cc_ff is 100 fF, but 3 units of 50 fF make 150 fF"),
+    (("cmfb", "cap_unit", '{ device = "sky130_fd_pr__cap_mim_m3_1", unit_w_um = 4.91, unit_l_um = 4.85 }'),
+     "cmfb.cc_ff is 100 fF, but 2 units of 50.6 fF make 101.2 fF"),
+    (("cmfb", "cap_unit", '{ device = "sky130_fd_pr__cap_mim_m3_2", unit_w_um = 4.85, unit_l_um = 4.85 }'),
+     "cmfb.cap_unit.device is 'sky130_fd_pr__cap_mim_m3_2'"),
+    (("cmfb", "replica_scale", "4.5"), "cmfb.replica_scale must be a whole number"),
+    (("cmfb", "replica_scale"), "cmfb.replica_scale must be a number, got None"),
+    (("cmfb", "switch_p", '{ device = "nfet_01v8_lvt", w_finger_um = 1.0, l_um = 0.5, fingers = 2 }'),
+     "cmfb.switch_p must be a PMOS device"),
+    (("cmfb", "dummy_n"), "has no [cmfb.dummy_n] table"),
+    (("replica", "sink", '{ device = "nfet_01v8", w_finger_um = 2.0, l_um = 0.5, fingers = 6 }'),
+     "replica.sink.l_um is 0.5, but the [sink] group it copies holds 1.0"),
+    (("replica", "psource", '{ device = "nfet_01v8", w_finger_um = 2.0, l_um = 0.5, fingers = 20 }'),
+     "replica.psource.device is 'nfet_01v8', but the [psource] group it copies holds 'pfet_01v8'"),
+    (("replica", "tail"), "has no [replica.tail] table"),
+], ids=["cc-units", "unit-just-large", "cap-device", "fraction-scale", "missing-scale", "nmos-switch-p",
+        "missing-dummy", "replica-length", "replica-device", "missing-replica-tail"])
+def test_read_refuses_bad_cmfb_or_replica(tmp_path, change, words):
+    with pytest.raises(ota.OtaError, match=re.escape(words)):
+        ota.read(edited(tmp_path, *change))
+
+
+# 4.89 um gives a unit 0.8 % above 50 fF, inside the 1 % that read allows
+def test_read_takes_a_unit_just_inside_its_tolerance(tmp_path):
+    unit = '{ device = "sky130_fd_pr__cap_mim_m3_1", unit_w_um = 4.89, unit_l_um = 4.85 }'
+    assert ota.read(edited(tmp_path, "cmfb", "cap_unit", unit)).cc == pytest.approx(100e-15)

@@ -116,16 +116,47 @@ def test_pair_fingers_by_hand(start):
     assert abs(start.groups["pair"].fingers - exact) <= search.PAIR_STEP / 2
 
 
+def nearest(count, step):
+    return max(step, step * round(count / step))
+
+
 def test_mirror_fingers_by_hand(start):
     reference = search.START["reference_fingers"]
-    assert start.groups["tail"].fingers == round(search.START["tail_ua"] / 10 * reference)
+    scale = search.REPLICA_SCALE
+    assert start.groups["tail"].fingers == nearest(search.START["tail_ua"] / 10 * reference, 2 * scale)
     sink = start.bias["pbias_sink"].fingers
     assert sink == round(search.START["pbias_ua"] / 10 * reference)
     unit = 10 / reference * sink / search.START["pbias_fingers"]
     expected = (search.START["tail_ua"] / 2 + search.START["branch_ua"]) / unit
-    assert start.groups["psource"].fingers == round(expected)
+    assert start.groups["psource"].fingers == nearest(expected, scale)
     assert start.groups["tail"].l == start.bias["reference"].l == search.START["l_nmirror_um"]
     assert start.groups["psource"].l == start.bias["pbias"].l == search.START["l_pmirror_um"]
+
+
+@pytest.mark.parametrize("units, step, expected", [
+    (49.0, 8, 48), (55.0, 8, 56), (51.9, 8, 48), (52.1, 8, 56), (6.1, 4, 8), (1.0, 8, 8),
+])
+def test_fingers_round_to_the_nearest_multiple(units, step, expected):
+    assert search.fingers(units * 1e-6, 1e-6, step) == expected
+
+
+# A tail of 49 or 55 reference units (5 uA each) is held to 48 or 56 fingers,
+# so that the replica takes exactly 6 or 7 of them.
+@pytest.mark.parametrize("tail_ua, tail, replica", [(245.0, 48, 6), (275.0, 56, 7)])
+def test_tail_just_off_a_multiple_keeps_the_replica_exact(tables, tail_ua, tail, replica):
+    sizing = search.sizing_of(search.START | {"tail_ua": tail_ua}, TABLES)
+    assert sizing.groups["tail"].fingers == tail
+    assert sizing.replica["tail"].fingers == replica
+    assert ota.replica_misfits(sizing) == []
+
+
+def test_replica_copies_every_branch_group(start):
+    assert start.replica_scale == search.REPLICA_SCALE == 4
+    assert ota.replica_misfits(start) == []
+    for name, share in ota.REPLICA_SHARES.items():
+        copied, replica = start.groups[name], start.replica[name]
+        assert (replica.device, replica.w, replica.l) == (copied.device, copied.w, copied.l)
+        assert replica.fingers * share * search.REPLICA_SCALE == copied.fingers
 
 
 def test_gm_id_outside_the_table_is_a_model_error(tables):
@@ -225,6 +256,17 @@ def test_design_comes_from_the_search():
     assert "adjustments" not in data, "a hand change must say why under [adjustments]"
 
 
+def test_design_holds_the_cmfb_replica_and_bootstraps():
+    text = DESIGN.read_text()
+    data = tomllib.loads(text)
+    assert "replica_fingers" not in data["cmfb"]
+    assert {key: data["cmfb"][key] for key in search.CMFB} == search.CMFB
+    assert data["cmfb"]["replica_scale"] == search.REPLICA_SCALE
+    assert list(data["replica"]) == list(ota.REPLICA_SHARES)
+    assert text.count(search.CMFB_TEXT) == 1 and text.count(search.BOOTSTRAP_TEXT) == 1
+    assert ota.replica_misfits(ota.read(DESIGN)) == []
+
+
 def test_design_reads_as_a_sizing(tables):
     sizing = ota.read(DESIGN)
     data = tomllib.loads(DESIGN.read_text())
@@ -232,8 +274,8 @@ def test_design_reads_as_a_sizing(tables):
     assert dataclasses.replace(rebuilt, source={}) == dataclasses.replace(sizing, source={})
 
 
-# The full search takes about a minute on 8 cores; rebuilding the committed
-# file with its own seed and trial count must change nothing.
+# The full search takes about two minutes on two cores; rebuilding the
+# committed file with its own seed and trial count must change nothing.
 def test_rebuild_with_the_same_seed_changes_nothing(tables, tmp_path):
     data = tomllib.loads(DESIGN.read_text())["source"]
     out = tmp_path / "ota.toml"

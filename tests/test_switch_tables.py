@@ -2,6 +2,7 @@
 # test_switch_tables.py   switch tables against ngspice and by hand
 # ------------------------------------------------------------------------------
 
+import ast
 import math
 import shutil
 
@@ -9,8 +10,9 @@ import numpy
 import pytest
 from scipy.interpolate import PchipInterpolator
 
-from kahsettle import gmid, switch_tables
-from kahsettle.gmid import GmidError
+from conftest import ROOT
+from kahsettle import kit, switch_tables
+from kahsettle.kit import GmidError
 from kahsettle.switch_tables import SwitchTable
 
 CORNER = "ss_m40c"
@@ -92,11 +94,11 @@ def table(built):
 @pytest.fixture(scope="module")
 def direct(tmp_path_factory):
     need_ngspice()
-    process, temp = gmid.corner(CORNER)
-    text = DECK.format(corner=CORNER, library=gmid.library(), process=process, temp=f"{temp:g}")
+    process, temp = kit.corner(CORNER)
+    text = DECK.format(corner=CORNER, library=kit.library(), process=process, temp=f"{temp:g}")
     run_dir = tmp_path_factory.mktemp("direct")
-    gmid.run_deck(text, run_dir, "direct")
-    raw = gmid.read_raw(run_dir / "direct.raw")
+    kit.run_deck(text, run_dir, "direct")
+    raw = kit.read_raw(run_dir / "direct.raw")
 
     def resistance(drain, source):
         return 1e-3 / ((raw[drain][0] + raw[source][0]) / 2)
@@ -129,7 +131,7 @@ def test_build_writes_table_and_drops_raw(built, table):
     assert (run_dir / f"switch_{CORNER}.sp").is_file()
     assert not (run_dir / "table.raw").exists()
     assert not list(built.parent.glob(".stage-*"))
-    assert table.corner == CORNER and table.kit == gmid.KIT
+    assert table.corner == CORNER and table.kit == kit.KIT
     assert table.metadata["ngspice"].startswith("ngspice-")
     assert "set num_threads=1" in table.metadata["deck"]
     assert "ad=1.16 as=1.16 pd=8.58 ps=8.58" in table.metadata["deck"]
@@ -351,3 +353,60 @@ def test_tgate_conductances_add_by_fingers(table):
     p = table.value("conductance", "plvt", 1.62, 0.873)
     assert table.tgate_resistance(1.62, 0.873, 3, 1) == pytest.approx(1 / (3 * n + p), rel=1e-12)
     assert table.tgate_resistance(1.62, 0.873, 1, 3) == pytest.approx(1 / (n + 3 * p), rel=1e-12)
+
+
+# ==============================================================================
+# Table set and module order
+# ==============================================================================
+
+def test_load_set_reads_every_corner(tables):
+    assert [table.corner for table in switch_tables.load_set(tables)] == list(kit.CORNERS)
+
+
+def test_load_set_refuses_other_kit_and_missing_tables(tables, tmp_path):
+    with pytest.raises(GmidError, match="not nokit"):
+        switch_tables.load_set(tables, "nokit")
+    with pytest.raises(GmidError, match="no switch table"):
+        switch_tables.load_set(tmp_path)
+
+
+def test_table_jobs_look_up_the_kit_first(tmp_path):
+    assert len(switch_tables.table_jobs(tmp_path)) == len(kit.CORNERS)
+    with pytest.raises(GmidError, match="kit nokit"):
+        switch_tables.table_jobs(tmp_path, "nokit")
+    assert not list(tmp_path.iterdir())
+
+
+def own_imports(text):
+    """kahsettle modules that a source imports, at any depth."""
+    names = set()
+    for node in ast.walk(ast.parse(text)):
+        if isinstance(node, ast.Import):
+            names |= {alias.name.split(".")[1] for alias in node.names if alias.name.startswith("kahsettle.")}
+        elif isinstance(node, ast.ImportFrom) and (node.level or (node.module or "").startswith("kahsettle")):
+            module = (node.module or "").removeprefix("kahsettle").lstrip(".")
+            names |= {module.split(".")[0]} if module else {alias.name for alias in node.names}
+    return names
+
+
+# The gm/ID tables and the switch tables both stand on the kit module, and
+# the gmid command builds the two sets.
+@pytest.mark.parametrize("module, below", [("kit", set()), ("gmid", {"kit"}), ("switch_tables", {"kit"})])
+def test_table_modules_import_only_the_kit(module, below):
+    assert own_imports((ROOT / "kahsettle" / f"{module}.py").read_text()) == below
+
+
+@pytest.mark.parametrize("text, found", [
+    ("def plot():\n    from kahsettle import switch_tables\n", {"switch_tables"}),
+    ("from . import gmid, kit\n", {"gmid", "kit"}),
+    ("from .gmid import KIT\n", {"gmid"}),
+    ("import kahsettle.gmid\n", {"gmid"}),
+    ("import numpy\nfrom scipy import interpolate\n", set()),
+])
+def test_own_imports_finds_nested_and_relative(text, found):
+    assert own_imports(text) == found
+
+
+def test_own_imports_refuses_garbled_source():
+    with pytest.raises(SyntaxError):
+        own_imports("from . import (gmid\n")

@@ -40,19 +40,21 @@ def test_garbled_map_fails_clearly(name, message):
         read(name)
 
 
-@pytest.mark.parametrize("cell", ["switches", "cmfb"])
-def test_lvt_device_reads_in_switches_and_cmfb(tmp_path, cell):
+@pytest.mark.parametrize("cell", ["swarray", "cmfbn", "cmfbp"])
+def test_lvt_device_reads_in_switch_and_cmfb_arrays(tmp_path, cell):
     path = tmp_path / "lvt.tiles"
-    path.write_text((MAPS / "lvt_switches.tiles").read_text().replace("cell   switches", f"cell   {cell}"))
+    path.write_text((MAPS / "lvt_switches.tiles").read_text().replace("cell   swarray", f"cell   {cell}"))
     tilemap = tiles.read(path, SIZING)
     assert tilemap.counts() == {"A": 2, "B": 2, "x": 4}
     assert [unit.leaf for unit in tilemap.leaves()] == ["nfet_01v8_lvt_w4p00_l0p35"]
 
 
-def test_lvt_device_refused_in_other_cells(tmp_path):
+# the composites switches and cmfb hold the arrays, never an LVT map of their own
+@pytest.mark.parametrize("cell", ["ota", "switches", "cmfb", "boot1n", "boot1p"])
+def test_lvt_device_refused_in_other_cells(tmp_path, cell):
     path = tmp_path / "lvt.tiles"
-    path.write_text((MAPS / "lvt_switches.tiles").read_text().replace("cell   switches", "cell   ota"))
-    with pytest.raises(tiles.TileError, match="nfet_01v8_lvt is not one this project may use in cell ota"):
+    path.write_text((MAPS / "lvt_switches.tiles").read_text().replace("cell   swarray", f"cell   {cell}"))
+    with pytest.raises(tiles.TileError, match=f"nfet_01v8_lvt is not one this project may use in cell {cell} "):
         tiles.read(path, SIZING)
 
 
@@ -124,7 +126,9 @@ def test_garbled_map_writes_nothing(tmp_path):
 
 def test_centroid_holds_for_design_maps():
     names = sorted(path.stem for path in (ROOT / "design").glob("*.tiles"))
-    assert {"pair", "caps", "tailstack", "pstack", "nstack", "nbias", "pbias", "switches"} <= set(names)
+    boots = {f"boot{number}{polarity}" for number in "1234" for polarity in "np"}
+    assert {"pair", "caps", "cmfbcap", "tailstack", "pstack", "nstack", "nbias", "pbias", "swarray", "cmfbn",
+            "cmfbp"} | boots <= set(names)
     for name in names:
         tilemap = tiles.read(ROOT / "design" / f"{name}.tiles", ROOT / "design" / "ota.toml")
         offsets = tiles.check_centroid(tilemap)

@@ -7,7 +7,8 @@
 .temp {{ temp }}
 .include "{{ netlist }}"
 
-xdut  vdd 0 vip vin vcmi vdacp vdacn sump sumn outp outn cmc ibias
+xdut  vdd 0 vip vin vcmi vcm vdacp vdacn sump sumn outp outn cmc ibias
++     p1 p1b p1d p1db p2 p2b p2d p2db
 +     bs1p bs1n bs2p bs2n bs3p bs3n bs4p bs4n integrator
 
 * ==============================================================================
@@ -23,22 +24,41 @@ vdacp   vdacp  vcm    dc 0 pulse(0 {{ step_half }} 1n 10p 10p 1 2)
 vdacn   vdacn  vcm    dc 0 pulse(0 {{ -step_half }} 1n 10p 10p 1 2)
 
 * ==============================================================================
-* Switch gates in p2, load and CMFB sensing capacitors
+* Clocks held in p2
 * ==============================================================================
-vbs1p   bs1p   0      0
-vbs1n   bs1n   0      0
-vbs3p   bs3p   0      0
-vbs3n   bs3n   0      0
+vp1     p1     0      0
+vp1b    p1b    0      {{ vdd }}
+vp1d    p1d    0      0
+vp1db   p1db   0      {{ vdd }}
+vp2     p2     0      {{ vdd }}
+vp2b    p2b    0      0
+vp2d    p2d    0      {{ vdd }}
+vp2db   p2db   0      0
+
+* ==============================================================================
+* Switch gates in p2 and load
+* ==============================================================================
+* S1 and S3 are held off by their own bootstrap circuits. The boosted gates of
+* S2 and S4 have no DC level of their own in a held phase, so each is set
+* through a servo, which is cut with the DC servos below, and floats in the
+* transient as on its boost capacitor.
 vboost2 boost2 0      {{ gate_top }}
 vboost4 boost4 0      {{ gate_bottom }}
-lbs2p   boost2 bs2p   1e12
-lbs2n   boost2 bs2n   1e12
-lbs4p   boost4 bs4p   1e12
-lbs4n   boost4 bs4n   1e12
+lbs2p   boost2 held2p 1e12
+lbs2n   boost2 held2n 1e12
+lbs4p   boost4 held4p 1e12
+lbs4n   boost4 held4n 1e12
+scut2p  held2p bs2p   closed 0 servo
+scut2n  held2n bs2n   closed 0 servo
+scut4p  held4p bs4p   closed 0 servo
+scut4n  held4n bs4n   closed 0 servo
+sshort2p boost2 held2p opened 0 servo
+sshort2n boost2 held2n opened 0 servo
+sshort4p boost4 held4p opened 0 servo
+sshort4n boost4 held4n opened 0 servo
+
 clp     outp   0      {{ cl }}
 cln     outn   0      {{ cl }}
-ccp     outp   cmc    {{ cc }}
-ccn     outn   cmc    {{ cc }}
 
 * ==============================================================================
 * DC servos, opened 50 ps into the transient
@@ -46,9 +66,10 @@ ccn     outn   cmc    {{ cc }}
 * Left in, the 1e12 H inductors carry the summing-node leakage through the
 * transient and move Vod from its first time steps. Each servo is cut from its
 * node and its inductor shorted, so the inductor current circulates and the
-* node floats as in the modulator. The transient also stopped at 1e-16 s with
-* the 1e12 H values, so they are lowered to 1 nH after the operating point,
-* where an inductor is a short whatever its value.
+* node floats as in the modulator. The transient stopped at 1e-16 s with
+* 1e12 H in the DC servos and failed at its first time point with 1e12 H in
+* the gate servos, so every servo is lowered to 1 nH after the operating
+* point, where an inductor is a short whatever its value.
 esp     servop vcmi   outp outn  5e3
 esn     servon vcmi   outn outp  5e3
 ecm     servoc 0      value = {max(0, min(v(vdd), 0.7 + 200 * ((v(outp) + v(outn)) / 2 - v(vcm))))}
@@ -79,6 +100,10 @@ print vod_op_mv
 alter lsp = 1e-9
 alter lsn = 1e-9
 alter lcm = 1e-9
+alter lbs2p = 1e-9
+alter lbs2n = 1e-9
+alter lbs4p = 1e-9
+alter lbs4n = 1e-9
 
 * The response is the difference of a run with the step and one without
 tran 2p 12n

@@ -89,14 +89,31 @@ tcbias        = { device = "nfet_01v8", w_finger_um = 2.0, l_um = 2.0, fingers =
 # ==============================================================================
 # CMFB and switches
 # ==============================================================================
-# The sensing capacitors Cc stay on the outputs in p2, and the refresh
-# capacitors Cr join them in p1 only. The replica is a scaled copy of one PMOS
-# source for the refresh level.
+# Cc stays from each output to cmc, and Cr joins it there in p2. The replica
+# copies one output branch and half the tail at 1/4 scale. The PMOS cascode
+# and the sink of this sizing are no multiples of 4, so their replica counts
+# are rounded and the refresh level is not exact. The model counts only the
+# replica's source current.
 
 [cmfb]
-cc_ff           = 100
-cr_ff           = 50
-replica_fingers = 8
+cc_ff         = 100
+cr_ff         = 50
+replica_scale = 4
+cap_unit      = { device = "sky130_fd_pr__cap_mim_m3_1", unit_w_um = 4.85, unit_l_um = 4.85 }
+cc_units      = 2
+cr_units      = 1
+switch_n      = { device = "nfet_01v8_lvt", w_finger_um = 1.0, l_um = 0.5, fingers = 2 }
+switch_p      = { device = "pfet_01v8_lvt", w_finger_um = 1.0, l_um = 0.5, fingers = 2 }
+dummy_n       = { device = "nfet_01v8_lvt", w_finger_um = 1.0, l_um = 0.5, fingers = 1 }
+dummy_p       = { device = "pfet_01v8_lvt", w_finger_um = 1.0, l_um = 0.5, fingers = 1 }
+
+[replica]
+tail         = { device = "nfet_01v8", w_finger_um = 2.0, l_um = 0.5, fingers = 6 }
+tail_cascode = { device = "nfet_01v8", w_finger_um = 2.0, l_um = 0.5, fingers = 6 }
+psource      = { device = "pfet_01v8", w_finger_um = 2.0, l_um = 0.5, fingers = 20 }
+pcascode     = { device = "pfet_01v8", w_finger_um = 2.0, l_um = 0.5, fingers = 9 }
+ncascode     = { device = "nfet_01v8", w_finger_um = 2.0, l_um = 0.5, fingers = 3 }
+sink         = { device = "nfet_01v8", w_finger_um = 2.0, l_um = 1.0, fingers = 6 }
 
 # Bootstrapped nfet_01v8 fingers of 4/0.15 um, gate held boost x VDD above the
 # source while on
@@ -110,6 +127,15 @@ s4    = { device = "nfet_01v8", w_finger_um = 4.0, l_um = 0.15, fingers = 4 }
 # ==============================================================================
 # Capacitor array
 # ==============================================================================
+
+[bootstrap]
+nmos = { device = "nfet_01v8", w_finger_um = 1, l_um = 0.15 }
+pmos = { device = "pfet_01v8", w_finger_um = 1, l_um = 0.15 }
+cap  = { device = "nfet_01v8", w_finger_um = 4, l_um = 2 }
+s1   = { cap = 13, mc = 2, mp = 3, my = 1, mb = 2, mi = 1, mxn = 1, mxp = 1, mg1 = 1, mg2 = 1, mg3 = 3 }
+s2   = { cap = 26, mc = 4, mp = 8, my = 1, mb = 6, mi = 3, mxn = 1, mxp = 1, mg1 = 2, mg2 = 1, mg3 = 4 }
+s3   = { cap = 22, mc = 4, mp = 8, my = 1, mb = 6, mi = 3, mxn = 1, mxp = 1, mg1 = 2, mg2 = 1, mg3 = 4 }
+s4   = { cap = 17, mc = 4, mp = 6, my = 1, mb = 4, mi = 2, mxn = 1, mxp = 1, mg1 = 2, mg2 = 1, mg3 = 3 }
 
 [caps]
 device         = "sky130_fd_pr__cap_mim_m3_1"

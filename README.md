@@ -58,10 +58,14 @@ and `make` runs it whenever the sizing changes.
 `kahsettle leaves` draws each distinct unit once in Magic (`magic/leaf.tcl`) into
 `build/leaf`. `kahsettle gds` places and routes the units of one map into
 `build/gds/CELL.gds`, and `kahsettle spice` writes the schematic of the same
-map into `build/spice/CELL.spice`, one device line per unit. For a composite
-cell (`design/ota.floor`, `design/integrator.floor`) it writes one instance line
-per subcell and every subcircuit below it. A failing step keeps the last good
-output or writes none.
+map into `build/spice/CELL.spice`, one device line per letter with `m` and
+`mult`. For a composite cell (`design/ota.floor`, `design/switches.floor`,
+`design/cmfb.floor`, `design/integrator.floor` and the bootstrap floors) it
+writes one instance line per subcell and every subcircuit below it.
+`kahsettle bootstrap` (`make boost`) runs the bootstrap bench at the table
+corners and writes the held gate drive of each switch into
+`benches/boost.inc`, which the held-phase benches include. A failing step keeps
+the last good output or writes none.
 
 ## 3 Cells
 
@@ -73,9 +77,10 @@ sizing. The cells without an area exist as schematics only.
 |------|----------|------------|
 | `pair` | NMOS input pair, 24 fingers of 2 um by 0.25 um per side, common centroid in two rows with a dummy column at each end, ptap guard ring and an outer ntap ring | 695.3 |
 | `caps` | Cs+, Cs-, CI+ and CI-, four cap_mim_m3_1 units of 7.76 um each (500.6 fF), common centroid inside a ring of dummy units tied to vss | 7961.3 |
-| `ota` | folded cascode from its group arrays (pair, tailstack, pstack, nstack, nbias, pbias) | |
-| `switches` | S1 to S4 of both half circuits, bootstrapped nfet_01v8 whose gates are test-access ports | |
-| `integrator` | ota, caps and switches | |
+| `ota` | folded cascode from its group arrays (pair, tailstack, pstack, nstack, nbias, pbias) with the CMFB replica in the arrays it copies | |
+| `cmfb` | switched-capacitor CMFB: Cc and Cr (cmfbcap) and their LVT transmission gates with cmc dummies (cmfbn, cmfbp) | |
+| `switches` | S1 to S4 of both half circuits (swarray), bootstrapped nfet_01v8, each with its bootstrap circuit (boot1 to boot4) | |
+| `integrator` | ota, cmfb, caps and switches, with no ideal element inside | |
 
 ## 4 Documents
 
@@ -86,8 +91,9 @@ sizing. The cells without an area exist as schematics only.
 | docs/tile-maps.md | tile map format and the routing of each array style |
 | docs/review.md | the findings of the design review and what shows each fix |
 | docs/budget.md | measured run times |
-| docs/benches.md | rules that the testbenches still to be built must keep |
+| docs/benches.md | the ac and loop testbenches, and the rules that the testbenches still to be built must keep |
+| docs/bootstrap.md | bootstrap circuits of the switches, their sizes, drive, current and stress |
 | docs/loop-cases.md | cases of the second plan review, with the simulations that show them |
 | docs/gmid.md | gm/ID and switch tables, their figures and what they cover |
 | docs/ota-model.md | OTA model, hand sizing, predicted figures and the comparison with ngspice |
-| docs/ota.md | searched sizing of the OTA and switches, the integrator schematic and its ac figures at every corner |
+| docs/ota.md | searched sizing, the whole integrator schematic with its CMFB and bootstraps, and its ac and loop figures at every corner |

@@ -145,3 +145,29 @@ The held-phase step of the model check (benches/sizing/held_step.sp.j2) took
 about 41 s of CPU at ss 1.62 V 125 C and 43 s at tt 1.8 V 27 C, most of it in
 two 12 ns transients at a 2 ps step. tests/test_schematic.py runs it at those
 two corners with two ac runs, about 2 min of wall time.
+
+## 7 Whole integrator schematic
+
+The netlister writes the units of one tile-map letter as one device line with
+`m` and `mult`. With one line per finger the whole integrator schematic (920
+kit devices) took 36.8 s of CPU in ngspice before any analysis, because the
+set-up time grows with the square of the instance count, and with one line per
+letter (179 lines) it takes 1.0 s. A single 2 um nfet written 250, 500 and
+1000 times took 2.1, 5.8 and 25.1 s, which shows the square law (runs of
+2026-12-22 outside the project).
+
+The runs of this step were timed on 2026-12-22 on the same 8-core machine and
+are given in the table below.
+
+| Run | Wall (s) | CPU (s) | Note |
+|-----|----------|---------|------|
+| loop deck at tt 1.8 V 27 C | | 15.0 | `signoff sim` under `/usr/bin/time`; op, 49 ac points of the swing, two CM ac sweeps, noise and a 430 ns clocked transient at a 50 ps step, against the 60 s budget of the plan |
+| loop deck at all 21 corners | 244 | 469 | `signoff sim`, two runs at once; 22 s of CPU a corner on average, the cold corners slowest |
+| `kahsettle bootstrap` (`make boost`) | 44 | 71 | bootstrap bench at the five table corners, two runs at once |
+| held step of the model check at ss 1.62 V 125 C | | about 20 | two 12 ns transients of the whole schematic |
+| `signoff run signoff/integrator.toml` | 100.6 | 494 | 21 ac and 21 loop runs, the two fault entries (21 more ac runs after a rebuild) and the layout checks of pair and caps; ended `SIGNOFF OPEN` |
+
+The whole sign-off run makes 21 ac, 21 loop and 21 fault ac runs today. With
+the loop deck at 22 s of CPU a corner its 21 runs take about 8 min of CPU, so
+a machine with 2 cores needs about 4 min of wall time for them, well inside
+the 60 s a run that the plan allows.

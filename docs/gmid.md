@@ -7,7 +7,10 @@ of from a square law. Each table holds one finger of one kit device at one
 corner, simulated by ngspice from the kit's models over a grid of VGS, VDS,
 VSB and L. The tables are built in `build/gmid` by `kahsettle gmid` (or
 `make tables`, which `make check` runs first) and are never committed. The
-code is kahsettle/gmid.py and the deck is benches/gmid/device.sp.j2.
+code is kahsettle/gmid.py and the deck is benches/gmid/device.sp.j2. The kit's
+devices and corners, the ngspice runs and the reading of table files are
+kept in kahsettle/kit.py, which the gm/ID and switch tables both use and
+which imports neither, and the gmid command builds the two sets together.
 
 ### 1.1 Devices and corners
 
@@ -109,7 +112,7 @@ works in its own folder, and the set runs in parallel by count.
 |---------|--------|
 | `kahsettle gmid` | every (device, width) of the set at every corner, and the switch tables of every corner, with `--jobs N` runs at once (default the CPUs available) |
 | `kahsettle gmid --device nfet_01v8 --corner tt_27c --w 2 --out DIR` | one table |
-| `make tables` | `kahsettle gmid --out build/gmid`, rebuilt when gmid.py, switch_tables.py or benches/gmid change |
+| `make tables` | `kahsettle gmid --out build/gmid`, rebuilt when kit.py, gmid.py, switch_tables.py or benches/gmid change |
 
 `--kit` selects the kit under `$PDK_ROOT` (default sky130A). A kit that is not
 installed, a device the kit lacks, an unknown corner and options given in

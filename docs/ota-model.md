@@ -23,9 +23,9 @@ The bias network is fed from the 10 uA reference into `ibias`. An NMOS diode
 (reference) sets vbn for the tail and for the NMOS bias sinks, and a PMOS
 diode (pbias) sets vbp for the sources. Each cascode gate comes from a long
 diode of its own (pcbias, ncbias, tcbias) fed by a mirror of vbn or vbp. The
-CMFB is represented by its sensing capacitors Cc on the outputs, its refresh
-capacitors Cr and a replica PMOS source for the refresh level. cmc is held by
-the CM servo of the deck.
+CMFB is represented by its capacitors from each output to cmc and by the
+replica that sets its refresh level, and cmc is held by the CM servo of the
+deck.
 
 The model works in four steps, all at the corner's table:
 
@@ -39,7 +39,7 @@ The model works in four steps, all at the corner's table:
    added to the operating-point capacitances, which leave them out. A device
    counts as saturated while its VDS exceeds VDSAT by 50 mV.
 3. The half circuit of the integration phase is solved as a nodal admittance
-   matrix: Cs in series with S2 and S4, CI, CL and Cc on the output, the
+   matrix: Cs in series with S2 and S4, CI, CL and Cc + Cr on the output, the
    pair's capacitance and the junctions of S1 and S2 at the summing node and
    the top plate, the drain overlaps of the off switches S1 and S3, and the
    folding node with its own capacitance. The on switches S2 and S4 add no
@@ -73,7 +73,7 @@ is solved from its NMOS stack, the folding node from its PMOS cascode, and the
 incremental gain gm1 (Rup || Rdown) of both sides is averaged. swing_vpp is
 twice the differential output at which that gain has fallen by 6 dB. cm_loop_db
 is the CMFB loop gain at 100 kHz of the common-mode half circuit, closed
-through Cc to the sink gates, with the tail and its cascode in the loop
+through Cc + Cr to the sink gates, with the tail and its cascode in the loop
 (DR24). It is formed by the same two-port expression from injections at cmc
 and at the output. The input range runs between the vcmi at which the tail
 cascode and the one at which the pair meets the saturation margin, each with
@@ -83,8 +83,34 @@ referred to the input by Cs/CI. The sigma of each branch current comes from
 the kit's threshold mismatch (sw_mm_vth0 over sqrt(W L) with the device's
 geometry factor, each finger drawn alone) and the gm/ID of each mirror, with
 the reference and the PMOS diode shared by the tail and the sources (DR27).
-idd is twice the source current plus the bias branches, the replica and the
-reference.
+idd is twice the source current plus the bias branches, the reference, the
+replica and the bootstrap circuits.
+
+The switched-capacitor CMFB is described in the integration phase. Cr is
+switched in p1 between vcm and the refresh level cmref, and in p2 it sits from
+its output to cmc beside Cc, so each output sees Cc + Cr (150 fF) to cmc. A
+differential signal leaves cmc at rest, so that capacitance loads the output
+of the half circuit and counts in the closed-loop load of the settling
+figures. In the common-mode half circuit it is the coupling from the output
+to cmc, which divides against the sink gates. Adding Cr to Cc cost the hand
+sizing 5 % of its crossover (117.4 to 111.6 MHz at ss, 1.62 V, 125 C) and
+raised its CM loop gain by 2.3 dB, close to the 2.35 dB that the capacitive
+divider alone gives (DR26).
+
+The replica is a copy of one output branch and half the tail at
+1/replica_scale (4), whose diode-connected sink sets cmref. It is counted in
+idd by its source current, the current of the main source times the ratio of
+its fingers, which is a quarter of one side's source current. The refresh
+level is exact only when every replica count is the copied count over the
+scale, or over twice the scale for the tail and tail cascode, so the search
+keeps those groups at whole multiples and `ota.replica_misfits` names any
+group that is not.
+
+Each of the eight bootstrapped switches draws its recharge current from vdd.
+The model counts 4 uA per switch, 32 uA in all, which is the held-out
+prototype's figure. It is the constant BOOTSTRAP_CURRENT in kahsettle/ota.py
+and will be replaced by the figure that the bootstrap bench measures. The
+figures replica_ua and bootstrap_ua give both parts of idd.
 
 ## 2 Hand sizing
 
@@ -101,40 +127,45 @@ for the output branch.
 | tail_cascode | 0.5 | 48 | pcbias_sink, pcbias | 0.5, 2.0 | 1, 1 |
 | psource | 0.5 | 80 | ncbias_source, ncbias | 0.5, 2.0 | 7, 1 |
 | pcascode | 0.5 | 34 | tcbias_source, tcbias | 0.5, 2.0 | 7, 1 |
-| ncascode | 0.5 | 12 | replica | 0.5 | 8 |
+| ncascode | 0.5 | 12 | | | |
 | sink | 1.0 | 22 | | | |
 
 The levels are vcm = 0.75 V and vcmi = 1.30 V, and Cc = 100 fF and
-Cr = 50 fF. S1 to S4 are bootstrapped nfet_01v8 of 2, 3, 4 and 4 fingers of
+Cr = 50 fF. The replica has 6, 6, 20, 9, 3 and 6 fingers for the tail, tail
+cascode, source, PMOS cascode, NMOS cascode and sink. The PMOS cascode and the
+sink of this sizing (34 and 22 fingers) are no multiples of 4, so their
+replica counts are rounded and the hand replica's refresh level is not exact. S1 to S4 are bootstrapped nfet_01v8 of 2, 3, 4 and 4 fingers of
 4/0.15 um, with the gate held 0.95 VDD above the source.
 
 ## 3 Predicted figures
 
 The figures below were printed by `kahsettle ota tests/cases/ota/hand.toml --corner
-CORNER --vdd V` on 2026-12-21, with the tables of `kahsettle gmid` built the
-same day. Every device is saturated at these six points.
+CORNER --vdd V` on 2026-12-22, with Cc + Cr on the outputs, the whole-branch
+replica and the bootstrap current counted. Every device is saturated at these
+six points.
 
 | Figure | tt 1.8 V 27 C | ss 1.62 V 125 C | ss 1.62 V -40 C | ff 1.62 V -40 C | ff 1.62 V 125 C | ss 1.8 V 125 C |
 |--------|------|------|------|------|------|------|
 | gain_db | 66.64 | 64.68 | 67.27 | 66.43 | 63.90 | 65.39 |
-| ugf_mhz | 138.8 | 117.4 | 150.3 | 153.7 | 122.0 | 118.4 |
-| pm_deg | 79.5 | 80.4 | 78.5 | 78.9 | 80.7 | 80.3 |
+| ugf_mhz | 131.9 | 111.6 | 142.9 | 146.0 | 115.9 | 112.5 |
+| pm_deg | 80.0 | 80.8 | 79.0 | 79.4 | 81.2 | 80.7 |
 | beta | 0.462 | 0.462 | 0.460 | 0.461 | 0.463 | 0.462 |
-| tau_ns | 1.054 | 1.248 | 0.964 | 0.942 | 1.199 | 1.242 |
-| tau_step_ns | 0.827 | 1.014 | 0.721 | 0.727 | 0.996 | 1.004 |
-| gb_norm | 3.55 | 2.85 | 4.18 | 4.09 | 2.91 | 2.88 |
-| sr_rise_vus | 118.1 | 120.1 | 113.9 | 114.9 | 121.4 | 120.7 |
-| sr_fall_vus | 80.1 | 82.0 | 68.8 | 70.0 | 84.3 | 85.7 |
+| tau_ns | 1.111 | 1.316 | 1.017 | 0.994 | 1.264 | 1.309 |
+| tau_step_ns | 0.893 | 1.090 | 0.782 | 0.787 | 1.070 | 1.080 |
+| gb_norm | 3.27 | 2.64 | 3.79 | 3.75 | 2.70 | 2.67 |
+| sr_rise_vus | 112.0 | 113.9 | 108.0 | 108.9 | 115.1 | 114.4 |
+| sr_fall_vus | 76.0 | 77.8 | 65.2 | 66.4 | 79.9 | 81.3 |
 | veff_mv | 168.9 | 204.7 | 132.7 | 132.0 | 202.1 | 212.9 |
-| settle_pct | 0.102 | 0.139 | 0.094 | 0.104 | 0.149 | 0.128 |
+| settle_pct | 0.104 | 0.151 | 0.095 | 0.104 | 0.158 | 0.139 |
 | swing_vpp | 1.744 | 1.259 | 1.738 | 1.756 | 1.286 | 1.489 |
 | icmr_low_v | 1.146 | 1.227 | 1.131 | 1.078 | 1.161 | 1.234 |
-| cm_loop_db | 47.8 | 45.8 | 47.2 | 47.6 | 46.6 | 46.2 |
-| noise_uvrms | 26.7 | 33.4 | 22.3 | 22.2 | 32.8 | 33.5 |
+| cm_loop_db | 50.1 | 48.1 | 49.5 | 50.0 | 48.9 | 48.5 |
+| noise_uvrms | 26.6 | 33.4 | 22.3 | 22.2 | 32.8 | 33.5 |
 | r_s2s4_worst_ohm | 133 | 218 | 145 | 100 | 168 | 189 |
-| branch_ua | 73.5 | 75.6 | 63.4 | 64.1 | 77.2 | 79.0 |
+| branch_ua | 73.5 | 75.6 | 63.4 | 64.0 | 77.1 | 79.0 |
 | sigma_branch_ua | 11.45 | 9.68 | 12.26 | 12.65 | 10.02 | 9.86 |
-| idd_ma | 0.441 | 0.451 | 0.409 | 0.411 | 0.455 | 0.460 |
+| replica_ua | 45.5 | 46.6 | 42.1 | 42.3 | 47.1 | 47.5 |
+| idd_ma | 0.500 | 0.510 | 0.466 | 0.469 | 0.515 | 0.520 |
 
 The falling edge is the slow one at every corner, because the folding-branch
 current lies below half the tail current. The sigma of the folding-branch
@@ -165,74 +196,74 @@ the current of each side.
 
 The sizing deck is rendered from the hand sizing by `ota.sizing_deck` and run
 with ngspice-45. It holds the whole OTA with its bias network from the 10 uA
-reference, Cs, CI, CL and Cc as bench capacitors, S2 and S4 as real
+reference and the replica, Cs, CI, CL and Cc + Cr (one 150 fF capacitor per
+side) as bench capacitors, S2 and S4 as real
 bootstrapped devices with their gates held at DC, S1 and S3 off, the DC
 servos of the ac bench (kahsettle architecture, section 4) and the two injections of
-the two-port loop gain. tau is read from a held-phase transient of a 10 mV
-DAC step, as the difference of a run with the step and one without. The last
-two runs inject at cmc and at both outputs together, which gives the
-common-mode loop gain at 100 kHz from the same two-port expression as the
-model. The figures of the deck's runs on 2026-12-21 (the runs of
-tests/test_ota.py) are given in the table below against the bounds of the
-comparison.
+the two-port loop gain. Two runs inject at cmc and at both outputs together,
+which gives the common-mode loop gain at 100 kHz from the same two-port
+expression as the model. tau is read from a held-phase transient of a 10 mV
+DAC step, as the difference of a run with the step and one without. The
+figures of the deck's runs on 2026-12-22 (the deck of tests/test_ota.py) are
+given in the table below against the bounds of the comparison.
 
 | Figure | tt 1.8 V 27 C model | ngspice | ss 1.62 V 125 C model | ngspice | Bound |
 |--------|------|------|------|------|------|
 | gain_db | 66.64 | 66.72 | 64.68 | 64.70 | 3 dB |
-| ugf_mhz | 138.8 | 136.4 | 117.4 | 115.3 | 30 % |
-| pm_deg | 79.5 | 78.4 | 80.4 | 79.3 | 5 deg |
-| tau_ns | 1.054 | 0.840 | 1.248 | 0.970 with resistors for the switches | 30 % |
-| tau_step_ns | 0.827 | 0.840 | 1.014 | 0.970 with resistors for the switches | 10 % |
-| idd_ma | 0.4411 | 0.4430 | 0.4505 | 0.4517 | 5 % |
-| cm_loop_db | 47.78 | 47.25 | 45.76 | 45.29 | 1 dB |
+| ugf_mhz | 131.9 | 129.6 | 111.6 | 109.5 | 30 % |
+| pm_deg | 80.0 | 78.9 | 80.8 | 79.8 | 5 deg |
+| tau_ns | 1.111 | 0.908 | 1.316 | 1.108 | 30 % |
+| tau_step_ns | 0.893 | 0.908 | 1.090 | 1.108 | 10 % |
+| idd_ma without the bootstraps | 0.4684 | 0.4685 | 0.4784 | 0.4785 | 5 % |
+| cm_loop_db | 50.11 | 49.64 | 48.07 | 47.65 | 1 dB |
+
+The deck holds no bootstrap circuits, so the model's idd is compared without
+their 32 uA.
 
 The operating points agree to a few millivolts at tt (tail 476 mV, folding
 node 1.542 V, sink drain 184 mV, cmc 0.699 V in both). The model reads the
-crossover 1.7 % high at tt and 1.8 % high at ss, 1.62 V, 125 C. Most of that
+crossover 1.8 % high at tt and 1.9 % high at ss, 1.62 V, 125 C. Most of that
 is the gate capacitance of S2 (about 2 fF per finger on each side), which the
 deck's DC-held gate puts on the summing node and the top plate, and which the
-model leaves out. A trial run of the model with that capacitance added gave
-137.2 MHz at tt and a tau_step_ns of 0.841 ns. Before the model counted the
+model leaves out. Before Cr was counted, a trial run of the model with that
+capacitance added gave 137.2 MHz at tt against 136.4 MHz from ngspice. Before
+the model counted the
 overlap capacitances, which the operating-point vectors of the tables leave
 out, it read the crossover 6.5 % high. tau is the time constant Ceq/gm of the
-settling model, and the transient settles 20 % to 22 % faster than that. The
+settling model, and the transient settles 16 % to 18 % faster than that. The
 step response of the half circuit, which counts the folding node, the
 switches and the feedforward through CI, reads 1.6 % below the transient at
-tt and 4.5 % above the stand-in at ss, 1.62 V, 125 C. The model reads the
-common-mode loop about 0.5 dB high at both corners, which was not traced.
+both corners. The model reads the common-mode loop about 0.5 dB high at both
+corners, which was not traced.
 
-At ss, 1.62 V, 125 C the held-phase transient of the deck is not a
-measurement. The run without a step moves Vod by hundreds of millivolts from
-its first time steps (607 mV in the last run), and the difference of the two
-runs does not cancel it. Trial runs of the same deck traced the disturbance
-to the kit's switch devices, which sit at zero VDS in the held phase (compare
-DR20):
+The replica's output cmref drives nothing in the deck. At the operating point
+it lay 0.18 mV below cmc at tt, 1.8 V, 27 C and 0.12 mV below at ss, 1.62 V,
+125 C for the searched sizing of design/ota.toml, whose replica counts are
+exact. The hand replica, with its two rounded counts, lay 6.4 mV and 7.6 mV
+below (operating-point runs of the deck on 2026-12-22).
 
-- with S2 and S4 as resistors of their table values and S1 and S3 left out,
-  the run without a step moved Vod by less than 1 nV and tau read 0.970 ns;
-- with S2 and S4 as resistors and S1 and S3 kept, Vod moved by 0.79 mV and tau
-  read 0.64 ns;
-- with the devices of S2 and S4 kept and S1 and S3 left out, a 10 mV step read
-  as a 126 mV change.
-
-The first of these stands in for the tau at that corner
-(`ota.sizing_deck(..., resistors=...)`, tests/test_ota.py
-`test_time_constant_with_resistor_switches`), and the run with the switch
-devices is listed in signoff/pending as kahsettle:miss:sizing-step-125c. The
-step bench of the next release must show a clean transient with the real
-switches before it can measure the settle row at 125 C.
+The three DC servos set the operating point and are opened 50 ps into each
+transient, where a switch cuts each from its node and shorts its inductor.
+Left in, their 1e12 H inductors carried the junction leakage of the switches
+at ss, 1.62 V, 125 C and moved Vod by hundreds of millivolts from the first
+time steps (DR20). The transients keep ngspice's default gmin, because a gmin
+of 1e-15 stalled the transient operating point of some mismatch samples
+(DR39). With the servos opened, the run without a step moved Vod by less than
+2e-6 mV at both corners, and the 10 mV step gave a 9.99 mV change.
 
 ## 5 Coverage
 
 The model covers the integration phase with p2 held, at the five table
 corners and at either supply. It leaves out the following:
 
-- the sampling phase, the bootstrap circuits and the charge the switches inject;
+- the sampling phase, the bootstrap circuits apart from their recharge
+  current, and the charge the switches inject;
 - slewing beyond the settling model's relations, which take the linear error
   of the half circuit but treat the slewing part as a single pole, and the
   common-mode disturbance of unequal edges;
 - the flicker noise and the noise of the bias network and the CMFB;
-- the CMFB's own switches, its static offset and its refresh phase;
+- the CMFB's own switches and their junctions on the outputs and cmc, its
+  static offset and its refresh phase;
 - the CM servo's hold of cmc at every output level in the swing sweep, where
   cmc stays at its value for zero output;
 - mismatch of the input pair (offset), which the settle figure subtracts.

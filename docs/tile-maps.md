@@ -29,7 +29,7 @@ The devices below are accepted.
 | Device | Cells |
 |--------|-------|
 | sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8, sky130_fd_pr__cap_mim_m3_1 | every cell |
-| sky130_fd_pr__nfet_01v8_lvt, sky130_fd_pr__pfet_01v8_lvt | `switches` and `cmfb` only |
+| sky130_fd_pr__nfet_01v8_lvt, sky130_fd_pr__pfet_01v8_lvt | `swarray`, `cmfbn` and `cmfbp` only |
 
 The reader refuses an unknown letter, a ragged row, a net that is not declared,
 a terminal without a net, a device outside the table above, a device other
@@ -69,24 +69,34 @@ the left.
 
 ## 4 Generated maps
 
-The maps of the OTA arrays and the switches are written by `kahsettle maps`
-from `design/ota.toml`, and `make` runs it whenever the sizing changes, so a
-new sizing reaches every netlist through `make` alone. Each generated map says
-so in its banner and must not be edited by hand. `design/caps.tiles` is drawn
-by hand. The arrays are listed in the table below.
+The maps of the OTA arrays, the switches, the CMFB gates and the bootstrap
+circuits are written by `kahsettle maps` from `design/ota.toml`, and `make`
+runs it whenever the sizing changes, so a new sizing reaches every netlist
+through `make` alone. Each generated map says so in its banner and must not be
+edited by hand. `design/caps.tiles` and `design/cmfbcap.tiles` are drawn by
+hand. The arrays are listed in the table below.
 
 | Map | Groups | Letters | Rings |
 |-----|--------|---------|-------|
 | `pair` | pair | A and B per side | ptap vss, ntap vdd |
-| `tailstack` | tail, tail_cascode | one each, total fingers | ptap vss |
-| `pstack` | psource, pcascode | A and B, C and D per side | ntap vdd |
-| `nstack` | ncascode, sink | A and B, C and D per side | ptap vss |
+| `tailstack` | tail, tail_cascode, replica.tail, replica.tail_cascode | one each, total fingers | ptap vss |
+| `pstack` | psource, pcascode, replica.psource, replica.pcascode | A and B, C and D per side, one each for the replica | ntap vdd |
+| `nstack` | ncascode, sink, replica.ncascode, replica.sink | A and B, C and D per side, one each for the replica | ptap vss |
 | `nbias` | bias.reference, bias.pbias_sink, bias.pcbias_sink, bias.ncbias, bias.tcbias | one each, total fingers | ptap vss |
 | `pbias` | bias.pbias, bias.pcbias, bias.ncbias_source, bias.tcbias_source | one each, total fingers | ntap vdd |
-| `switches` | switches.s1 to switches.s4 | two per switch, one per side | ptap vss |
+| `swarray` | switches.s1 to switches.s4 | two per switch, one per side | ptap vss |
+| `cmfbn`, `cmfbp` | cmfb.switch_n or cmfb.switch_p, cmfb.dummy_n or cmfb.dummy_p | two per gate, one per side | ptap vss or ntap vdd |
+| `boot1n` to `boot4n` | bootstrap.nmos, bootstrap.cap | one per device of the circuit | ptap vss |
+| `boot1p` to `boot4p` | bootstrap.pmos | one per device of the circuit | ntap top |
 
 The fingers of an output-branch group and of a switch are per side, and those
-of the tail and bias groups are the total. Every array holds one device type,
+of the tail and bias groups are the total. The bootstrap size groups give only
+the unit size, and each device takes its count from its own key of
+`[bootstrap]` (`bootstrap.s2.mi` is the finger count of Mi in the bootstrap of
+S2). The PMOS devices of a bootstrap sit in a well tied to the top of its
+boost capacitor, which rises a level above vdd while the switch is on, so
+their ring and their dummies are on `top`. The replica units sit in the arrays
+of the devices they copy, inside the same rings. Every array holds one device type,
 and each size is its own leaf. A row holds units of one size only, with a
 dummy of that size at each end. Groups of the stacks start on rows of their
 own, while the bias groups and the switches share rows.
@@ -116,8 +126,8 @@ continues the line above it.
 
 ```
 cell   ota
-ports  sump sumn outp outn cmc ibias vdd vss
-nets   fp fn tail middle lowp lown vbp vbpc vbnc vbnct
+ports  sump sumn outp outn cmc cmref ibias vdd vss
+nets   fp fn tail middle lowp lown vbp vbpc vbnc vbnct foldr middler lowr
 
 instances
 pair    pair       1  1  R0  gp=sump gn=sumn dp=fp dn=fn tail=tail vss=vss vdd=vdd
@@ -139,6 +149,16 @@ instance name, without m), preceded by every subcircuit below it, each exactly
 once, because a testbench includes the top cell's file alone. The file is
 flattened and compared with the floor plan and its maps before it replaces the
 last one, device by device and net by net.
+
+The units of one letter are written as one MOS line with `m=N mult=N`. ngspice
+copies the kit's model for every instance and looks each copy up by name, so
+its set-up time grows with the square of the instance count: the integrator
+took 37 s before any analysis with one line per finger and takes about 1 s
+with one line per letter. `mult` beside `m` gives the line the kit's mismatch
+of N fingers. The check reads m and mult of each line and refuses a line
+where they differ, and a subcircuit instance of the project's own cells
+carries no parameter at all. LVS of the placed `pair` and `caps` matches the
+merged lines against the extracted fingers.
 
 Every MOS device line carries the drain and source area and perimeter of one
 finger with 0.29 um of diffusion beside the gate (ad = as = 0.29 um x w,
