@@ -96,8 +96,8 @@ circuit with one vdd source per circuit (run outside the project on
 The S1 and S2 circuits also draw their bottom-plate charge from vcmi at every
 turn-on. A run of the whole cell at the five table corners with an earlier
 sizing of the capacitors (S1 to S4 at 10, 26, 28 and 22 units, run outside the
-project on 2026-12-22) drew 113 to 124 uA from vcmi, so the source that drives
-vcmi must supply about 0.12 mA in pulses at the rise of each phase.
+project on 2026-12-22) drew 113 to 124 uA from vcmi. The present sizes draw more
+than this from vcmi, in pulses at the rise of each phase.
 
 ## 5 Stress
 

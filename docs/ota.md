@@ -42,7 +42,7 @@ The ports of `integrator` are listed in the table below.
 | outp, outn | differential output |
 | cmc | sink gate net, driven by the CMFB, for test access |
 | ibias | 10 uA reference current, sunk by the block |
-| p1, p1b, p1d, p1db, p2, p2b, p2d, p2db | phases, delayed phases and their complements |
+| p1, p1b, p1d, p1db, p2, p2b, p2d, p2db | phases, delayed phases and their complements. The clocked figures are taken with p2 and p2d high for 9.8 ns and 10.0 ns of each 20 ns period, p1 and p1d high from 0.2 ns after p2d falls, and 0.1 ns edges (Testbenches, section 2.3). A shorter p2 leaves more settling error. |
 | bs1p, bs1n to bs4p, bs4n | boosted gate of each switch, for test access |
 
 ## 2 Sizing
@@ -126,6 +126,10 @@ at 1.62 V only, because more supply only widens it.
 | sigma_branch_ua | 9.10 | 9.43 | 11.48 | 11.87 | 10.51 | 9.27 | 9.61 | 10.75 |
 | idd_ma | 0.486 | 0.491 | 0.446 | 0.448 | 0.466 | 0.496 | 0.501 | 0.478 |
 
+These figures leave out the extracted capacitance of the caps cell, which
+takes the crossover below the ugf row at the 125 C corners and slows
+settling.
+
 The search holds 0.501 mA at its worst point against the 0.6 mA row. The
 previous sizing, made before the replica and the bootstraps were counted,
 held 0.402 mA. Of the 0.099 mA between them, the whole-branch replica takes
@@ -180,6 +184,10 @@ had every 1.62 V corner simulated at 1.8 V: the ac deck defined `.param vdd`
 itself, after the runner's corner value, and in ngspice the later definition
 wins. The deck now leaves vdd to the runner, and tests/test_ac_bench.py and
 tests/test_loop_bench.py refuse a deck that defines it.
+
+With the extracted caps cell in place of its schematic the crossover falls
+below 100 MHz at every 125 C corner, so the ugf row, and with it the yield
+row, fails with the layout drawn so far.
 
 ## 5 Model against the schematic
 
@@ -257,8 +265,9 @@ CMFB, read at most 1.55 mV (section 9).
 
 Each switch is an nfet_01v8 driven by a bootstrap circuit of its own, whose
 topology, sizes, measured drive and stress are given in Bootstrap circuits. The
-held gate-source voltage is 0.952 to 0.964 VDD at the table corners, and the
-eight circuits draw 29 to 35 uA from vdd. A hand deck of the circuits read up
+held gate-source voltage is 0.952 to 0.964 VDD and the eight circuits draw 29
+to 35 uA from vdd at the five corners of Bootstrap circuits, section 4. At
+1.8 V and 125 C they draw more. A hand deck of the circuits read up
 to 1.16 VDD on the discharge devices of S1 at turn-off, so the stress row is not
 met by this circuit (Bootstrap circuits, section 5).
 
@@ -306,8 +315,8 @@ because the integrator has no layout yet.
 
 The schematic and its figures leave out the following:
 
-- the layout of every cell but `pair` and `caps`, and so all extracted
-  capacitance;
+- the extracted capacitance of `pair` and `caps`, which the benches do not
+  use yet, and the layout of every other cell;
 - the step, integ and sample benches, so settle, idd, the yield and the sample
   and stress rows are not measured yet;
 - the stress of the bootstrap devices over a clocked transient, which only a
