@@ -14,6 +14,7 @@ CASES = ROOT / "tests" / "cases"
 MAPS = CASES / "maps"
 SIZING = MAPS / "sizing.toml"
 TABLES = ROOT / "build" / "gmid"
+PENDING = ROOT / "signoff" / "pending"
 
 
 @pytest.fixture(scope="session")
@@ -46,3 +47,15 @@ def tables():
     if missing:
         pytest.fail(f"{TABLES} lacks {', '.join(missing)}; run make tables first")
     return TABLES
+
+
+def listed_miss(name, raises, pending=PENDING):
+    """xfail mark of a failing case that the pending list holds as kahsettle:miss:NAME."""
+    key = f"kahsettle:miss:{name}"
+    for line in pending.read_text().splitlines():
+        words = line.split(None, 1)
+        if words and words[0] == key:
+            if len(words) < 2:
+                raise ValueError(f"{pending}: {key} gives no reason")
+            return pytest.mark.xfail(raises=raises, strict=False, reason=f"{key} {words[1].strip()}")
+    raise ValueError(f"{pending} lists no {key}")

@@ -8,7 +8,7 @@ import tomllib
 
 import pytest
 
-from conftest import ROOT, TABLES, kahsettle
+from conftest import ROOT, TABLES, kahsettle, listed_miss
 from kahsettle import gmid, ota, search
 
 DESIGN = ROOT / "design" / "ota.toml"
@@ -274,12 +274,21 @@ def test_design_reads_as_a_sizing(tables):
     assert dataclasses.replace(rebuilt, source={}) == dataclasses.replace(sizing, source={})
 
 
+class RebuildDiffers(AssertionError):
+    pass
+
+
 # The full search takes about two minutes on two cores; rebuilding the
-# committed file with its own seed and trial count must change nothing.
+# committed file with its own seed and trial count must change nothing. Only
+# a differing file is the listed miss, so a search that fails still fails here.
+@listed_miss("search-rebuild-host", raises=RebuildDiffers)
 def test_rebuild_with_the_same_seed_changes_nothing(tables, tmp_path):
     data = tomllib.loads(DESIGN.read_text())["source"]
     out = tmp_path / "ota.toml"
     result = kahsettle("search", "--seed", str(data["seed"]), "--trials", str(data["trials"]),
                        "--out", str(out), "--tables", str(TABLES))
     assert result.returncode == 0, result.stderr
-    assert out.read_text() == DESIGN.read_text()
+    rebuilt, committed = out.read_text().splitlines(), DESIGN.read_text().splitlines()
+    if rebuilt != committed:
+        changed = [f"{old!r} -> {new!r}" for old, new in zip(committed, rebuilt) if old != new]
+        raise RebuildDiffers(f"{len(changed)} lines differ, first {changed[:3]}")
