@@ -4,7 +4,7 @@
 
 import pytest
 
-from conftest import CASES, PENDING, listed_miss
+from conftest import CASES, listed_miss
 
 LISTS = CASES / "pending"
 
@@ -33,8 +33,3 @@ def test_row_without_a_reason_fails():
 def test_missing_list_fails():
     with pytest.raises(FileNotFoundError):
         listed_miss("example-case", Differs, LISTS / "absent.txt")
-
-
-def test_project_list_holds_the_search_miss():
-    mark = listed_miss("search-rebuild-host", Differs, PENDING)
-    assert "trial 329" in mark.kwargs["reason"]

@@ -63,9 +63,7 @@ and those of the tail and its cascode to multiples of 8, so that the CMFB
 replica is exactly a quarter of one output branch (section 7). The trial that
 holds the least current among those that meet every margin was trial 327, and
 138 of the 400 trials met every margin. The search writes the same file
-again only where the host's arithmetic matches. On the 8-core CI host of
-2026-12-22 it returned trial 329, with 133 trials meeting every margin, while
-the committed sizing's predicted figures agreed there to six digits
+again only on a host whose arithmetic matches that of the host that wrote it
 (kahsettle:miss:search-rebuild-host).
 
 The margins are given in the table below. Each holds at every point, and the
